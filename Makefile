@@ -1,0 +1,41 @@
+# haysplit build and checks
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias phasegen bootstrap ota cmfb capdac mdacswitch comparator ladder refmux
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/haysplit.toml
+CORNER ?= tt
+
+.PHONY: all netlists test full bench signoff pending clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the netlist is checked for its .subckt line
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+		--rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the whole stage at one corner, printing its figures
+full: netlists
+	signoff sim $(CONFIG) full --corner $(CORNER)
+
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
