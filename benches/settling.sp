@@ -1,0 +1,67 @@
+haysplit residue settling after the largest steps, one half with long amplify phases
+
+.include ../spice/half.sp
+.param vdd=1.2
+
+Vsupply vdd 0 {vdd}
+Vrefp vrefp_src 0 0.85
+Vrefn vrefn_src 0 0.35
+Vcm vcm_src 0 0.6
+Rrefp vrefp_src vrefp 10
+Rrefn vrefn_src vrefn 10
+Rcm vcm_src vcm 10
+
+* amplify phases of 350 ns, so the residue 300 ns into p2 stands for the settled value
+Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 400n)
+Rclk clk_src clk 50
+
+* warm-up, then +0.5 V and -0.5 V residues in the plain mode and in the shifted mode
+Vinp vinp_src 0 pwl(0 0.6 200n 0.6 200.2n 0.85 600n 0.85 600.2n 0.35 1000n 0.35 1000.2n 0.474750 1400n 0.474750 1400.2n 0.35)
+Vinn vinn_src 0 pwl(0 0.6 200n 0.6 200.2n 0.35 600n 0.35 600.2n 0.85 1000n 0.85 1000.2n 0.725250 1400n 0.725250 1400.2n 0.85)
+Rinp vinp_src vinp 50
+Rinn vinn_src vinn 50
+Vmode mode_src 0 pwl(0 0 1000n 0 1000.2n {vdd})
+Rmode mode_src mode 50
+
+xphase clk p1 p1b p1e p1eb p2 p2b vdd 0 phasegen
+xbias ibias ibias_spare vcmi vdd 0 bias
+xhalf vinp vinn resp resn d1 d2 d3 d4 d5 d6 mode mode_q
++ p1 p1b p1e p1eb p2 p2b vrefp vrefn vcm vcmi ibias vdd 0 half
+
+* next stage load, closed in p2
+xlp p2 p2b resp clp clp clp clp clp clp clp clp vdd 0 bootstrap
+xln p2 p2b resn cln cln cln cln cln cln cln cln vdd 0 bootstrap
+xclp clp 0 cap_cmim w=14.09u l=14.09u
+xcln cln 0 cap_cmim w=14.09u l=14.09u
+xclp2 clp 0 cap_cmim w=4.4u l=4.4u
+xcln2 cln 0 cap_cmim w=4.4u l=4.4u
+
+.control
+set num_threads=1
+tran 0.05n 2000n
+
+* OTA differentials at the end of each sampling phase
+let out_p1 = vector(4)
+let stage1_p1 = vector(4)
+let index = 0
+foreach when 447n 847n 1247n 1647n
+  meas tran out_end find v(resp,resn) at=$when
+  meas tran first_end find v(xhalf.xmdac.o1p,xhalf.xmdac.o1n) at=$when
+  let out_p1[index] = abs(out_end)
+  let stage1_p1[index] = abs(first_end)
+  let index = index + 1
+end
+let out_diff_p1_mv = 1e3*vecmax(out_p1)
+let stage1_diff_p1_mv = 1e3*vecmax(stage1_p1)
+print out_diff_p1_mv stage1_diff_p1_mv
+
+let p2 = v(p2)
+let res = v(resp)-v(resn)
+let load = v(clp)-v(cln)
+let cm = (v(resp)+v(resn))/2
+linearize p2 res load cm
+set wr_singlescale
+set wr_vecnames
+wrdata settling.dat p2 res load cm
+.endc
+.end
