@@ -13,7 +13,7 @@ Rrefn vrefn_src vrefn 10
 Rcm vcm_src vcm 10
 
 * 10 MHz clock through 50 ohm, 200 ps edges
-Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+Vclk clk_src 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 Rclk clk_src clk 50
 
 * input: two warm-up conversions at zero, then 30 levels from -480 to +480 mV
@@ -95,13 +95,18 @@ xdut vinp vinn vrefp vrefn vcm clk mode_a mode_b resp_a resn_a resp_b resn_b
 + code_a0 code_a1 code_a2 code_a3 code_a4 code_a5 code_b0 code_b1 code_b2 code_b3 code_b4 code_b5
 + mode_q_a mode_q_b vdd 0 haysplit
 
-* next stage: bootstrapped switch closed in p2, 300 fF plus 30 fF per side, on a supply of its own
+* next stage: samples in p2 through a bootstrapped switch and is reset to vcm in p1,
+* 300 fF plus 30 fF per side, on a supply of its own
 Vload vddl 0 {vdd}
+Vcml vcml_src 0 0.6
+Rcml vcml_src vcml 10
 xnext clk lp1 lp1b lp1e lp1eb lp2 lp2b vddl 0 phasegen
 xlap lp2 lp2b resp_a cap cap cap cap cap cap cap cap vddl 0 bootstrap
 xlan lp2 lp2b resn_a can can can can can can can can vddl 0 bootstrap
 xlbp lp2 lp2b resp_b cbp cbp cbp cbp cbp cbp cbp cbp vddl 0 bootstrap
 xlbn lp2 lp2b resn_b cbn cbn cbn cbn cbn cbn cbn cbn vddl 0 bootstrap
+xlar lp1 lp1b vcml cap cap cap cap can can can can vddl 0 bootstrap
+xlbr lp1 lp1b vcml cbp cbp cbp cbp cbn cbn cbn cbn vddl 0 bootstrap
 xcap cap 0 cap_cmim w=14.09u l=14.09u
 xcan can 0 cap_cmim w=14.09u l=14.09u
 xcbp cbp 0 cap_cmim w=14.09u l=14.09u
@@ -111,9 +116,13 @@ xcan2 can 0 cap_cmim w=4.4u l=4.4u
 xcbp2 cbp 0 cap_cmim w=4.4u l=4.4u
 xcbn2 cbn 0 cap_cmim w=4.4u l=4.4u
 
+* 1 Tohm on every node gives the switched-capacitor nodes a DC path for the operating point.
+* reltol of 1e-3 holds the residue to 0.5 mV, a tenth of a backend LSB.
+.options rshunt=1e12 reltol=1e-3
+
 .control
 set num_threads=1
-tran 0.1n 3200n
+tran 1n 3200n
 
 * mean power from supply, references and common mode while converting
 let power = -(v(vdd)*i(vsupply) + v(vrefp_src)*i(vrefp) + v(vrefn_src)*i(vrefn) + v(vcm_src)*i(vcm))
@@ -142,7 +151,6 @@ let code_b2 = v(code_b2)
 let code_b3 = v(code_b3)
 let code_b4 = v(code_b4)
 let code_b5 = v(code_b5)
-linearize p1e p2 vin vref res_a res_b mode_q_a mode_q_b code_a0 code_a1 code_a2 code_a3 code_a4 code_a5 code_b0 code_b1 code_b2 code_b3 code_b4 code_b5
 set wr_singlescale
 set wr_vecnames
 wrdata full.dat p1e p2 vin vref res_a res_b mode_q_a mode_q_b code_a0 code_a1 code_a2 code_a3 code_a4 code_a5 code_b0 code_b1 code_b2 code_b3 code_b4 code_b5

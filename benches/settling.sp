@@ -12,7 +12,7 @@ Rrefn vrefn_src vrefn 10
 Rcm vcm_src vcm 10
 
 * amplify phases of 350 ns, so the residue 300 ns into p2 stands for the settled value
-Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 400n)
+Vclk clk_src 0 pulse({vdd} 0 50n 0.2n 0.2n 349.8n 400n)
 Rclk clk_src clk 50
 
 * warm-up, then +0.5 V and -0.5 V residues in the plain mode and in the shifted mode
@@ -24,21 +24,25 @@ Vmode mode_src 0 pwl(0 0 1000n 0 1000.2n {vdd})
 Rmode mode_src mode 50
 
 xphase clk p1 p1b p1e p1eb p2 p2b vdd 0 phasegen
-xbias ibias ibias_spare vcmi vdd 0 bias
+xbias ibias ibias_spare vcmi vcmref vdd 0 bias
 xhalf vinp vinn resp resn d1 d2 d3 d4 d5 d6 mode mode_q
-+ p1 p1b p1e p1eb p2 p2b vrefp vrefn vcm vcmi ibias vdd 0 half
++ p1 p1b p1e p1eb p2 p2b vrefp vrefn vcm vcmi vcmref ibias vdd 0 half
 
-* next stage load, closed in p2
+* next stage: samples in p2 through a bootstrapped switch, reset to vcm in p1
 xlp p2 p2b resp clp clp clp clp clp clp clp clp vdd 0 bootstrap
 xln p2 p2b resn cln cln cln cln cln cln cln cln vdd 0 bootstrap
+xlr p1 p1b vcm clp clp clp clp cln cln cln cln vdd 0 bootstrap
 xclp clp 0 cap_cmim w=14.09u l=14.09u
 xcln cln 0 cap_cmim w=14.09u l=14.09u
 xclp2 clp 0 cap_cmim w=4.4u l=4.4u
 xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 
+* 1 Tohm on every node gives the switched-capacitor nodes a DC path for the operating point
+.options rshunt=1e12 reltol=1e-4
+
 .control
 set num_threads=1
-tran 0.05n 2000n
+tran 0.2n 2000n
 
 * OTA differentials at the end of each sampling phase
 let out_p1 = vector(4)
@@ -59,7 +63,6 @@ let p2 = v(p2)
 let res = v(resp)-v(resn)
 let load = v(clp)-v(cln)
 let cm = (v(resp)+v(resn))/2
-linearize p2 res load cm
 set wr_singlescale
 set wr_vecnames
 wrdata settling.dat p2 res load cm

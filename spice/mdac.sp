@@ -1,7 +1,7 @@
 * haysplit MDAC: flip-around, gain 4, bottom-plate sampled
 
 .subckt mdac vinp vinn resp resn d1 d2 d3 d4 d5 d6 mode mode_q mode_qb
-+ p1 p1b p1e p1eb p2 p2b vrefp vrefn vcm vcmi ibias vdd vss
++ p1 p1b p1e p1eb p2 p2b vrefp vrefn vcm vcmi vcmref ibias vdd vss
 
 * capacitor array
 xcap cfp cfn u1ap u1bp u2ap u2bp u3ap u3bp u1an u1bn u2an u2bn u3an u3bn qap qbp qan qbn sump sumn vss capdac
@@ -27,5 +27,10 @@ xdac d1 d2 d3 d4 d5 d6 mode p1 p1b p2 p2b vrefp vrefn u1ap u1bp u2ap u2bp u3ap u
 
 * amplifier
 xota sump sumn resp resn o1p o1n vcmfb ibias vdd vss ota
-xcmfb resp resn vcm vcmfb p1 p1b p2 p2b vdd vss cmfb
+xcmfb resp resn vcm vcmfb p1 p1b p2 p2b vcmref sp sn sense vdd vss cmfb
+
+* CMFB refresh: sampling capacitors on vcm in p1, across the outputs in p2
+xcmr p1 p1b vcm sp sp sp sp sn sn sn sn vdd vss bootstrap
+xcmp p2 p2b resp sp sp sp sp sp sp sp sp vdd vss bootstrap
+xcmn p2 p2b resn sn sn sn sn sn sn sn sn vdd vss bootstrap
 .ends mdac
