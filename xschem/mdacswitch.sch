@@ -280,7 +280,6 @@ C {lab_pin.sym} 1020 320 0 0 {name=l176 lab=vrefp}
 C {lab_pin.sym} 1020 380 0 0 {name=l177 lab=qap}
 C {lab_pin.sym} 980 350 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 1020 350 0 0 {name=l179 lab=vdd}
-T {qap always on VREFP, the idle NMOS keeps its load equal to the others} 1040 330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 440 0 0 {name=MNQAP l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
 C {lab_pin.sym} 1020 410 0 0 {name=l180 lab=qap}
 C {lab_pin.sym} 1020 470 0 0 {name=l181 lab=vrefn}
@@ -301,7 +300,6 @@ C {lab_pin.sym} 1820 320 0 0 {name=l192 lab=vrefp}
 C {lab_pin.sym} 1820 380 0 0 {name=l193 lab=qan}
 C {lab_pin.sym} 1780 350 0 0 {name=l194 lab=vdd}
 C {lab_pin.sym} 1820 350 0 0 {name=l195 lab=vdd}
-T {qan always on VREFN, with an idle PMOS} 1840 330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 440 0 0 {name=MNQAN l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
 C {lab_pin.sym} 1820 410 0 0 {name=l196 lab=qan}
 C {lab_pin.sym} 1820 470 0 0 {name=l197 lab=vrefn}
@@ -317,3 +315,4 @@ C {lab_pin.sym} 2220 410 0 0 {name=l204 lab=qbn}
 C {lab_pin.sym} 2220 470 0 0 {name=l205 lab=vrefn}
 C {lab_pin.sym} 2180 440 0 0 {name=l206 lab=gn_qbn}
 C {lab_pin.sym} 2220 440 0 0 {name=l207 lab=vss}
+T {qap always sits on VREFP and qan on VREFN; the idle switch on each keeps its load equal to the others} 1000 580 0 0 0.3 0.3 {}

@@ -22,12 +22,11 @@ T {small input load on the 50 ohm source} 10 -260 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 200 -200 0 0 {name=XIN2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 160 -200 0 0 {name=l3 lab=clkn}
 C {lab_pin.sym} 240 -200 0 0 {name=l4 lab=clkp}
-T {sample side, p1 and p1e} 0 -120 0 0 0.3 0.3 {}
+T {sample side: p1 and p1e rise only once p2 has fallen and passed its delay} 0 -140 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 70 -50 0 0 {name=XNORS VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 10 -70 0 0 {name=l5 lab=clkn}
 C {lab_pin.sym} 10 -30 0 0 {name=l6 lab=p2late}
 C {lab_pin.sym} 130 -50 0 0 {name=l7 lab=sample}
-T {p1 rises only once p2 has fallen and passed its delay} 30 -110 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 220 -50 0 0 {name=XSN VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 180 -50 0 0 {name=l8 lab=sample}
 C {lab_pin.sym} 260 -50 0 0 {name=l9 lab=samplen}
@@ -47,12 +46,11 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 670 10 0 0 {name=XLATE VDD=vdd VSS=vss pr
 C {lab_pin.sym} 610 -10 0 0 {name=l17 lab=samplen}
 C {lab_pin.sym} 610 30 0 0 {name=l18 lab=samplend}
 C {lab_pin.sym} 730 10 0 0 {name=l19 lab=late}
-T {amplify side, p2} 0 90 0 0 0.3 0.3 {}
+T {amplify side: p2 rises only once p1 has fallen and passed its delay} 0 90 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 70 160 0 0 {name=XNORA VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 10 140 0 0 {name=l20 lab=clkp}
 C {lab_pin.sym} 10 180 0 0 {name=l21 lab=p1late}
 C {lab_pin.sym} 130 160 0 0 {name=l22 lab=amplify}
-T {p2 rises only once p1 has fallen and passed its delay} 30 100 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 220 160 0 0 {name=XAN VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 180 160 0 0 {name=l23 lab=amplify}
 C {lab_pin.sym} 260 160 0 0 {name=l24 lab=amplifyn}
@@ -60,7 +58,7 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 370 160 0 0 {name=XAMP VDD=vdd VSS=vss pr
 C {lab_pin.sym} 310 140 0 0 {name=l25 lab=amplifyn}
 C {lab_pin.sym} 310 180 0 0 {name=l26 lab=amplifyn}
 C {lab_pin.sym} 430 160 0 0 {name=l27 lab=amp}
-T {matches the sample side's stages} 330 100 0 0 0.25 0.25 {}
+T {matches the stages on the sample side} 330 100 0 0 0.25 0.25 {}
 T {non-overlap delays, taken from the loaded outputs} 0 260 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 50 320 0 0 {name=XFBS0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 10 320 0 0 {name=l28 lab=p1}
