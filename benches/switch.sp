@@ -113,7 +113,7 @@ if failed = 0
   echo ron_one_max_ohm = $&worst_one
 end
 
-* gate settling and charge drawn from in at turn-on
+* gate settling and charge drawn from in at turn-on, gate at 0.3 V over in after turn-off
 let ton = -1
 let lifted = -1
 let tset = -1
@@ -124,7 +124,13 @@ meas tran lifted find lift at=330n
 meas tran tset when lift=0.9*lifted rise=4
 meas tran tset99 when lift=0.99*lifted rise=4
 meas tran qin integ i(vina600) from=309n to=315n
-if (ton > 0) & (lifted > 0) & (tset > 0) & (tset99 > 0)
+let toff = -1
+let topen = -1
+meas tran toff when v(ck)=0.6 fall=3
+meas tran topen when lift=0.3 fall=3
+if (ton > 0) & (lifted > 0) & (tset > 0) & (tset99 > 0) & (toff > 0) & (topen > 0)
+  let tgateoff = (topen - toff) * 1e9
+  echo gate_off_ns = $&tgateoff
   let tgate = (tset - ton) * 1e9
   let tgate99 = (tset99 - ton) * 1e9
   let qfc = -qin * 1e15
