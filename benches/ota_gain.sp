@@ -18,12 +18,12 @@ Vrefn vrefn_src 0 {vrefn}
 Rrefn vrefn_src vrefn 10
 
 * bias, with the second OTA current into a diode as the other half would take it
-Xbias ibias_a ibias_b vcmi vcmref vdd 0 bias
+Xbias ibias_a ibias_b vcmi vcmref vcasc vdd 0 bias
 Xother ibias_b ibias_b 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * amplifier and common-mode feedback in the amplify phase
 Xota topn topp outp outn o1p o1n vcmfb ibias_a vdd 0 ota
-Xcmfb outp outn vcm vcmfb p1 p1b p2 p2b vcmref sp sn sense vdd 0 cmfb
+Xcmfb outp outn vcm vcmfb p1 p1b p2 p2b vcmref vcasc sp sn sense vdd 0 cmfb
 Vp1 p1_src 0 0
 Rp1 p1_src p1 50
 Vp1b p1b_src 0 {vdd}

@@ -8,15 +8,15 @@ Rdd vdd_src vdd 1
 Vcm vcm_src 0 pwl(0 0 0.1u 0 1.1u 0.6)
 Rcm vcm_src vcm 10
 
-Xbias ibias_a ibias_b vcmi vcmref vdd 0 bias
+Xbias ibias_a ibias_b vcmi vcmref vcasc vdd 0 bias
 
 * Both CMFB switch phases are held closed, so the sense node sits on vcmref and vcmfb at its
 * nominal level. The output common mode is left free: only the bias currents are judged here.
 Xota_a vcmi vcmi outp_a outn_a o1p_a o1n_a vcmfb_a ibias_ma vdd 0 ota
-Xcmfb_a outp_a outn_a vcm vcmfb_a vdd 0 vdd 0 vcmref sp_a sn_a sense_a vdd 0 cmfb
+Xcmfb_a outp_a outn_a vcm vcmfb_a vdd 0 vdd 0 vcmref vcasc sp_a sn_a sense_a vdd 0 cmfb
 Vmeas_a ibias_a ibias_ma 0
 Xota_b vcmi vcmi outp_b outn_b o1p_b o1n_b vcmfb_b ibias_mb vdd 0 ota
-Xcmfb_b outp_b outn_b vcm vcmfb_b vdd 0 vdd 0 vcmref sp_b sn_b sense_b vdd 0 cmfb
+Xcmfb_b outp_b outn_b vcm vcmfb_b vdd 0 vdd 0 vcmref vcasc sp_b sn_b sense_b vdd 0 cmfb
 Vmeas_b ibias_b ibias_mb 0
 
 * closed bootstrap fingers from the switched CMFB capacitors to vcm

@@ -8,8 +8,9 @@ C {opin.sym} -400 -120 0 0 {name=p1 lab=ibias_a}
 C {opin.sym} -400 -100 0 0 {name=p2 lab=ibias_b}
 C {opin.sym} -400 -80 0 0 {name=p3 lab=vcmi}
 C {opin.sym} -400 -60 0 0 {name=p4 lab=vcmref}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -20 0 0 {name=p6 lab=vss}
+C {opin.sym} -400 -40 0 0 {name=p5 lab=vcasc}
+C {iopin.sym} -400 -20 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 0 0 0 {name=p7 lab=vss}
 T {beta multiplier, 5 uA per branch} 0 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 10 0 0 {name=l1 lab=vn}
@@ -92,19 +93,37 @@ C {lab_pin.sym} 1260 790 0 0 {name=l49 lab=vcmi}
 C {lab_pin.sym} 1260 850 0 0 {name=l50 lab=vss}
 T {2 pF reservoir for the summing-node reset of both halves} 1320 780 0 0 0.22 0.22 {}
 T {vcmref: replica of the CMFB transistor MC at its nominal current} 0 980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPR l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPR l=1u w=11.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.91p ad=3.91p ps=23.68u pd=23.68u}
 C {lab_pin.sym} 20 1050 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} -20 1080 0 0 {name=l52 lab=vp}
 C {lab_pin.sym} 20 1110 0 0 {name=l53 lab=vcmref}
 C {lab_pin.sym} 20 1080 0 0 {name=l54 lab=vdd}
-T {about 15 uA} 60 1040 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1080 0 0 {name=MNR l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+T {about 15 uA, trimmed for zero common-mode error at 27 C} 60 1040 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1080 0 0 {name=MNR2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} 440 1050 0 0 {name=l55 lab=vcmref}
-C {lab_pin.sym} 400 1080 0 0 {name=l56 lab=vcmref}
-C {lab_pin.sym} 440 1110 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 400 1080 0 0 {name=l56 lab=vcasc}
+C {lab_pin.sym} 440 1110 0 0 {name=l57 lab=xr}
 C {lab_pin.sym} 440 1080 0 0 {name=l58 lab=vss}
-T {same as MC} 480 1040 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1080 0 0 {name=CR model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 1050 0 0 {name=l59 lab=vcmref}
-C {lab_pin.sym} 840 1110 0 0 {name=l60 lab=vss}
-T {300 fF reservoir for the sr resets} 900 1040 0 0 0.22 0.22 {}
+T {same as MC2} 480 1040 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1080 0 0 {name=MNR l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 860 1050 0 0 {name=l59 lab=xr}
+C {lab_pin.sym} 820 1080 0 0 {name=l60 lab=vcmref}
+C {lab_pin.sym} 860 1110 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 860 1080 0 0 {name=l62 lab=vss}
+T {same as MC, diode through its cascode} 900 1040 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1080 0 0 {name=MPK l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1280 1050 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 1240 1080 0 0 {name=l64 lab=vp}
+C {lab_pin.sym} 1280 1110 0 0 {name=l65 lab=vcasc}
+C {lab_pin.sym} 1280 1080 0 0 {name=l66 lab=vdd}
+T {2.5 uA} 1320 1040 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1080 0 0 {name=MNK l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1700 1050 0 0 {name=l67 lab=vcasc}
+C {lab_pin.sym} 1660 1080 0 0 {name=l68 lab=vcasc}
+C {lab_pin.sym} 1700 1110 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 1700 1080 0 0 {name=l70 lab=vss}
+T {long diode: vcasc about 0.5 V keeps MNR2 and MC2 saturated} 1740 1040 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1080 0 0 {name=CR model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1050 0 0 {name=l71 lab=vcmref}
+C {lab_pin.sym} 2100 1110 0 0 {name=l72 lab=vss}
+T {300 fF reservoir for the sr resets} 2160 1040 0 0 0.22 0.22 {}
