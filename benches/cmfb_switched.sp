@@ -33,24 +33,20 @@ Vp2 p2_src 0 pulse(0 {vdd} 49n 0.2n 0.2n 47.8n 100n)
 Rp2 p2_src p2 50
 Vp2b p2b_src 0 pulse({vdd} 0 49n 0.2n 0.2n 47.8n 100n)
 Rp2b p2b_src p2b 50
-Vg1o g1o 0 pulse({0.75+vdd} 0 48n 0.2n 0.2n 51.8n 100n)
-Xsip cfp g1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xsin cfn g1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bootstrap stand-ins for the switched CMFB capacitors: to vcm in p1, to the outputs in p2
-Vg1 g1 0 pulse({0.6+vdd} 0 48n 0.2n 0.2n 51.8n 100n)
-Vg2 g2 0 pulse(0 {0.6+vdd} 49n 0.2n 0.2n 47.8n 100n)
-Xscp1 sp g1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xscn1 sn g1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-Vstepp stepp_src 0 {vrefp}
-Rstepp stepp_src stepp 10
-Vstepn stepn_src 0 {vrefn}
-Rstepn stepn_src stepn 10
-
 * capacitor array at mid code: each unit has one half on each reference
 Xdac cfp cfn u1ap u1bp u2ap u2bp u3ap u3bp u1an u1bn u2an u2bn u3an u3bn qap qbp qan qbn topp topn 0 capdac
 
-* Kit NMOS devices stand in for the bootstrapped switches, gates at the terminal voltage plus vdd
+* Kit NMOS devices stand in for the bootstrapped switches. Their gates go to the terminal voltage
+* plus vdd while closed: in p1 the top-plate reset, the input sampling of Cf, both shorts and the
+* switched CMFB capacitors to vcm, in p2 the flip-around switches and the switched CMFB capacitors
+* to the outputs. The next-stage load and the DAC stay connected.
+Vg1 g1 0 pulse({0.6+vdd} 0 48n 0.2n 0.2n 51.8n 100n)
+Vg1o g1o 0 pulse({0.75+vdd} 0 48n 0.2n 0.2n 51.8n 100n)
+Vg2 g2 0 pulse(0 {0.6+vdd} 49n 0.2n 0.2n 47.8n 100n)
+Xsip cfp g1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xsin cfn g1 vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xscp1 sp g1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xscn1 sn g1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Vgfp gfp 0 {vop+vdd}
 Vgfn gfn 0 {von+vdd}
 Xsfp cfp g2 outp 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -61,7 +57,7 @@ Xslp outp gfp loadp 0 sg13_lv_nmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16
 Xsln outn gfn loadn 0 sg13_lv_nmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Vgrp grp 0 {vrefp+vdd}
 Vgrn grn 0 {vrefn+vdd}
-Xdu1ap u1ap grp stepp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdu1ap u1ap grp vrefp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdu1bp u1bp grn vrefn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdu2ap u2ap grp vrefp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdu2bp u2bp grn vrefn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -69,7 +65,7 @@ Xdu3ap u3ap grp vrefp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p p
 Xdu3bp u3bp grn vrefn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdqap qap grp vrefp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdqbp qbp grn vrefn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdu1an u1an grn stepn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdu1an u1an grp vrefp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdu1bn u1bn grn vrefn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdu2an u2an grp vrefp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdu2bn u2bn grn vrefn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -78,7 +74,7 @@ Xdu3bn u3bn grn vrefn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p p
 Xdqan qan grp vrefp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xdqbn qbn grn vrefn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* switches open in the amplify phase
+* switches closed in p1
 Xstp topp g1 vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xstn topn g1 vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xso1 o1p g1o o1n 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -121,7 +117,7 @@ Eqbp h8 qbp vcmi 0 1
 Vqbp h8 hh8 {vrefn}
 Rqbp hh8 topp 200G noisy=0
 Eu1an h11 u1an vcmi 0 1
-Vu1an h11 hh11 {vrefn}
+Vu1an h11 hh11 {vrefp}
 Ru1an hh11 topn 100G noisy=0
 Eu1bn h12 u1bn vcmi 0 1
 Vu1bn h12 hh12 {vrefn}

@@ -39,7 +39,7 @@ Rstepp stepp_src stepp 10
 Vstepn stepn_src 0 pwl(0 {vrefn} 20n {vrefn} 20.2n {vrefp})
 Rstepn stepn_src stepn 10
 
-* capacitor array at mid code: each unit has one half on each reference
+* capacitor array, at mid code apart from unit 1a
 Xdac cfp cfn u1ap u1bp u2ap u2bp u3ap u3bp u1an u1bn u2an u2bn u3an u3bn qap qbp qan qbn topp topn 0 capdac
 
 * Kit NMOS devices stand in for the bootstrapped switches, gates at the terminal voltage plus vdd
