@@ -1,4 +1,4 @@
-Amplify-loop settling after a 0.5 V differential output step
+Amplify-loop settling after a 0.5 V differential output step, then a common-mode kick
 .param vdd=1.2
 .param vod=0
 .param vop={0.6+vod/2}
@@ -38,6 +38,10 @@ Vstepp stepp_src 0 pwl(0 {vrefp} 20n {vrefp} 20.2n {vrefn})
 Rstepp stepp_src stepp 10
 Vstepn stepn_src 0 pwl(0 {vrefn} 20n {vrefn} 20.2n {vrefp})
 Rstepn stepn_src stepn 10
+
+* common-mode kick of 50 fC into each output at 100 ns, once the step has settled
+Ikp 0 outp pwl(0 0 100n 0 100.1n 50u 101n 50u 101.1n 0)
+Ikn 0 outn pwl(0 0 100n 0 100.1n 50u 101n 50u 101.1n 0)
 
 * capacitor array, at mid code apart from unit 1a
 Xdac cfp cfn u1ap u1bp u2ap u2bp u3ap u3bp u1an u1bn u2an u2bn u3an u3bn qap qbp qan qbn topp topn 0 capdac
@@ -157,17 +161,21 @@ Rcsn cc4 sense 187.5Meg noisy=0
 
 .control
 set num_threads=1
-tran 20p 140n
+tran 20p 200n
 let vod = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 meas tran vod_start find vod at=19n
 meas tran vod_40 find vod at=60n
-meas tran vod_end find vod at=140n
+meas tran vod_end find vod at=99n
 meas tran vcm_40 find vcm at=60n
-meas tran vcm_end find vcm at=140n
+meas tran vcm_end find vcm at=99n
+meas tran cm_kick_peak max vcm from=100n to=200n
+meas tran cm_kick_low min vcm from=103n to=200n
+meas tran cm_kick_20 find vcm at=121n
+meas tran cm_kick_end find vcm at=200n
 let vload = v(loadp) - v(loadn)
 meas tran vload_40 find vload at=60n
-meas tran vload_end find vload at=140n
+meas tran vload_end find vload at=99n
 let step_v = vod_end - vod_start
 let error_mv = 1000 * abs(vod_40 - vod_end)
 let load_error_mv = 1000 * abs(vload_40 - vload_end)
@@ -178,5 +186,11 @@ echo "step_load_error_mv = $&load_error_mv"
 echo "step_cm_error_mv = $&cm_error_mv"
 echo "step_v = $&step_v"
 echo "cm_end_mv = $&cm_shift_mv"
+let kick_mv = 1000 * (cm_kick_peak - cm_kick_end)
+let undershoot_pct = 100 * (cm_kick_end - cm_kick_low) / (cm_kick_peak - cm_kick_end)
+let kick_error_20ns_mv = 1000 * abs(cm_kick_20 - cm_kick_end)
+echo "cm_kick_mv = $&kick_mv"
+echo "cm_kick_undershoot_pct = $&undershoot_pct"
+echo "cm_kick_error_20ns_mv = $&kick_error_20ns_mv"
 .endc
 .end
