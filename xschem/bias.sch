@@ -23,7 +23,7 @@ C {lab_pin.sym} 440 10 0 0 {name=l5 lab=vp}
 C {lab_pin.sym} 400 40 0 0 {name=l6 lab=vn}
 C {lab_pin.sym} 440 70 0 0 {name=l7 lab=vr}
 C {lab_pin.sym} 440 40 0 0 {name=l8 lab=vss}
-T {K = 8} 480 0 0 0 0.22 0.22 {}
+T {K = 8: about 70 mV across RS} 480 0 0 0 0.22 0.22 {}
 C {sg13g2_pr/rppd.sym} 840 40 0 0 {name=RS w=0.5e-6 l=51.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 10 0 0 {name=l9 lab=vr}
 C {lab_pin.sym} 840 70 0 0 {name=l10 lab=vss}
@@ -33,13 +33,13 @@ C {lab_pin.sym} 1280 10 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1240 40 0 0 {name=l12 lab=vp}
 C {lab_pin.sym} 1280 70 0 0 {name=l13 lab=vn}
 C {lab_pin.sym} 1280 40 0 0 {name=l14 lab=vdd}
-T {mirror} 1320 0 0 0 0.22 0.22 {}
+T {4u/1u: long for a matched 1:1 mirror} 1320 0 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 40 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1700 10 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1660 40 0 0 {name=l16 lab=vp}
 C {lab_pin.sym} 1700 70 0 0 {name=l17 lab=vp}
 C {lab_pin.sym} 1700 40 0 0 {name=l18 lab=vdd}
-T {diode} 1740 0 0 0 0.22 0.22 {}
+T {same as MP1} 1740 0 0 0 0.22 0.22 {}
 T {start-up: MSU3 pulls vp low until MN1 conducts} 0 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MSU1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 270 0 0 {name=l19 lab=vdd}
@@ -58,14 +58,14 @@ C {lab_pin.sym} 860 270 0 0 {name=l27 lab=vp}
 C {lab_pin.sym} 820 300 0 0 {name=l28 lab=su}
 C {lab_pin.sym} 860 330 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 860 300 0 0 {name=l30 lab=vss}
-T {kick} 900 260 0 0 0.22 0.22 {}
+T {1u/0.5u: pulls vp down hard enough to start from zero current} 900 260 0 0 0.22 0.22 {}
 T {OTA currents, 20 uA each} 0 460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=MPA l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
 C {lab_pin.sym} 20 530 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} -20 560 0 0 {name=l32 lab=vp}
 C {lab_pin.sym} 20 590 0 0 {name=l33 lab=ibias_a}
 C {lab_pin.sym} 20 560 0 0 {name=l34 lab=vdd}
-T {4x} 60 520 0 0 0.22 0.22 {}
+T {4x: 20 uA for each OTA} 60 520 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 560 0 0 {name=MPB l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
 C {lab_pin.sym} 440 530 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 400 560 0 0 {name=l36 lab=vp}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 20 790 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} -20 820 0 0 {name=l40 lab=vp}
 C {lab_pin.sym} 20 850 0 0 {name=l41 lab=vcmi}
 C {lab_pin.sym} 20 820 0 0 {name=l42 lab=vdd}
-T {10 uA} 60 780 0 0 0.22 0.22 {}
+T {2x: 10 uA, vcmi source impedance about 25 kohm} 60 780 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 820 0 0 {name=MNV l=0.4u w=5.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.972p ad=1.972p ps=12.28u pd=12.28u}
 C {lab_pin.sym} 440 790 0 0 {name=l43 lab=vcmi}
 C {lab_pin.sym} 400 820 0 0 {name=l44 lab=vcmi}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1280 1050 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1240 1080 0 0 {name=l64 lab=vp}
 C {lab_pin.sym} 1280 1110 0 0 {name=l65 lab=vcasc}
 C {lab_pin.sym} 1280 1080 0 0 {name=l66 lab=vdd}
-T {2.5 uA} 1320 1040 0 0 0.22 0.22 {}
+T {0.5x: 2.5 uA} 1320 1040 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1080 0 0 {name=MNK l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1700 1050 0 0 {name=l67 lab=vcasc}
 C {lab_pin.sym} 1660 1080 0 0 {name=l68 lab=vcasc}

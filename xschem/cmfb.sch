@@ -50,7 +50,7 @@ C {lab_pin.sym} 440 270 0 0 {name=l15 lab=sr}
 C {lab_pin.sym} 400 300 0 0 {name=l16 lab=p1b}
 C {lab_pin.sym} 440 330 0 0 {name=l17 lab=sr}
 C {lab_pin.sym} 440 300 0 0 {name=l18 lab=vss}
-T {dummy} 480 260 0 0 0.22 0.22 {}
+T {half of the switch: takes back its channel charge} 480 260 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 300 0 0 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 860 270 0 0 {name=l19 lab=sense}
 C {lab_pin.sym} 820 300 0 0 {name=l20 lab=p2}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1280 270 0 0 {name=l23 lab=sense}
 C {lab_pin.sym} 1240 300 0 0 {name=l24 lab=p2b}
 C {lab_pin.sym} 1280 330 0 0 {name=l25 lab=sense}
 C {lab_pin.sym} 1280 300 0 0 {name=l26 lab=vss}
-T {dummy} 1320 260 0 0 0.22 0.22 {}
+T {half of the switch: takes back its channel charge} 1320 260 0 0 0.22 0.22 {}
 T {inverting gain stage: its PMOS diode is the master of the OTA loads} 0 460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 20 530 0 0 {name=l27 lab=xc}

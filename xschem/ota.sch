@@ -89,7 +89,7 @@ C {lab_pin.sym} 860 530 0 0 {name=l45 lab=o1p}
 C {lab_pin.sym} 820 560 0 0 {name=l46 lab=vbnc}
 C {lab_pin.sym} 860 590 0 0 {name=l47 lab=x1p}
 C {lab_pin.sym} 860 560 0 0 {name=l48 lab=vss}
-T {NMOS cascode} 900 520 0 0 0.22 0.22 {}
+T {NMOS cascode: Vdsat below the 0.25 V it gets at ss} 900 520 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 560 0 0 {name=M3N l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24p ad=3.04p ps=26.12u pd=17.52u}
 C {lab_pin.sym} 1280 530 0 0 {name=l49 lab=o1n}
 C {lab_pin.sym} 1240 560 0 0 {name=l50 lab=vbnc}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1700 530 0 0 {name=l53 lab=y5p}
 C {lab_pin.sym} 1660 560 0 0 {name=l54 lab=vbpc}
 C {lab_pin.sym} 1700 590 0 0 {name=l55 lab=o1p}
 C {lab_pin.sym} 1700 560 0 0 {name=l56 lab=vdd}
-T {PMOS cascode} 1740 520 0 0 0.22 0.22 {}
+T {PMOS cascode: Vdsat below the 0.25 V it gets at ss} 1740 520 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 560 0 0 {name=M5N l=0.25u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 C {lab_pin.sym} 2120 530 0 0 {name=l57 lab=y5n}
 C {lab_pin.sym} 2080 560 0 0 {name=l58 lab=vbpc}
