@@ -24,9 +24,9 @@ Vmode mode_src 0 pwl(0 0 1000n 0 1000.2n {vdd})
 Rmode mode_src mode 50
 
 xphase clk p1 p1b p1e p1eb p2 p2b vdd 0 phasegen
-xbias ibias ibias_spare vcmi vcmref vdd 0 bias
+xbias ibias ibias_spare vcmi vcmref vcasc vdd 0 bias
 xhalf vinp vinn resp resn d1 d2 d3 d4 d5 d6 mode mode_q
-+ p1 p1b p1e p1eb p2 p2b vrefp vrefn vcm vcmi vcmref ibias vdd 0 half
++ p1 p1b p1e p1eb p2 p2b vrefp vrefn vcm vcmi vcmref vcasc ibias vdd 0 half
 
 * next stage: samples in p2 through a bootstrapped switch, reset to vcm in p1
 xlp p2 p2b resp clp clp clp clp clp clp clp clp vdd 0 bootstrap
