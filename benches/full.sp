@@ -96,11 +96,18 @@ xdut vinp vinn vrefp vrefn vcm clk mode_a mode_b resp_a resn_a resp_b resn_b
 + mode_q_a mode_q_b vdd 0 haysplit
 
 * next stage: samples in p2 through a bootstrapped switch and is reset to vcm in p1,
-* 300 fF plus 30 fF per side, on a supply of its own
+* 300 fF plus 30 fF per side, on a supply and phases of its own
 Vload vddl 0 {vdd}
 Vcml vcml_src 0 0.6
 Rcml vcml_src vcml 10
-xnext clk lp1 lp1b lp1e lp1eb lp2 lp2b vddl 0 phasegen
+Vlp2 lp2_src 0 pulse(0 {vdd} 51.5n 0.2n 0.2n 47.6n 100n)
+Vlp2b lp2b_src 0 pulse({vdd} 0 51.5n 0.2n 0.2n 47.6n 100n)
+Vlp1 lp1_src 0 pulse({vdd} 0 50n 0.2n 0.2n 50.6n 100n)
+Vlp1b lp1b_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 50.6n 100n)
+Rlp2 lp2_src lp2 50
+Rlp2b lp2b_src lp2b 50
+Rlp1 lp1_src lp1 50
+Rlp1b lp1b_src lp1b 50
 xlap lp2 lp2b resp_a cap cap cap cap cap cap cap cap vddl 0 bootstrap
 xlan lp2 lp2b resn_a can can can can can can can can vddl 0 bootstrap
 xlbp lp2 lp2b resp_b cbp cbp cbp cbp cbp cbp cbp cbp vddl 0 bootstrap

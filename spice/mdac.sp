@@ -13,9 +13,9 @@ xinn p1 p1b vinn cfn cfn u1an u1bn u2an u2bn u3an u3bn vdd vss bootstrap
 * top plates to vcmi, opened first on p1e
 xtop p1e p1eb vcmi sump sump sump sump sumn sumn sumn sumn vdd vss bootstrap
 
-* flip-around in p2
-xflp p2 p2b resp cfp cfp cfp cfp cfp cfp cfp cfp vdd vss bootstrap
-xfln p2 p2b resn cfn cfn cfn cfn cfn cfn cfn cfn vdd vss bootstrap
+* flip-around in p2, its last finger taking the CMFB capacitor across
+xflp p2 p2b resp cfp cfp cfp cfp cfp cfp cfp sp vdd vss bootstrap
+xfln p2 p2b resn cfn cfn cfn cfn cfn cfn cfn sn vdd vss bootstrap
 
 * output and first-stage shorts in p1
 xsho p1 p1b resp resn resn resn resn resn resn resn resn vdd vss bootstrap
@@ -30,8 +30,6 @@ xdac d1 d2 d3 d4 d5 d6 mode p1 p1b p2 p2b vrefp vrefn u1ap u1bp u2ap u2bp u3ap u
 xota sumn sump resp resn o1p o1n vcmfb ibias vdd vss ota
 xcmfb resp resn vcm vcmfb p1 p1b p2 p2b vcmref vcasc sp sn sense vdd vss cmfb
 
-* CMFB refresh: sampling capacitors on vcm in p1, across the outputs in p2
+* CMFB capacitors on vcm in p1
 xcmr p1 p1b vcm sp sp sp sp sn sn sn sn vdd vss bootstrap
-xcmp p2 p2b resp sp sp sp sp sp sp sp sp vdd vss bootstrap
-xcmn p2 p2b resn sn sn sn sn sn sn sn sn vdd vss bootstrap
 .ends mdac

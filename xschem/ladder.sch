@@ -72,7 +72,7 @@ C {lab_pin.sym} 1400 -130 0 0 {name=l30 lab=t14}
 C {sg13g2_pr/rppd.sym} 1500 -160 0 0 {name=R16 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -190 0 0 {name=l31 lab=vrefp}
 C {lab_pin.sym} 1500 -130 0 0 {name=l32 lab=t15}
-T {tap filters 7 um square, about 75 fF each: 1.1 pF on the taps soaks up comparator kickback} 0 -60 0 0 0.3 0.3 {}
+T {tap capacitors 7 um square, about 75 fF each and 1.1 pF in all, hold each tap while its comparators decide} 0 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 40 0 0 {name=CT1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 10 0 0 {name=l33 lab=t1}
 C {lab_pin.sym} 0 70 0 0 {name=l34 lab=vss}
