@@ -16,78 +16,74 @@ Rcm vcm_src vcm 10
 Vclk clk_src 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 Rclk clk_src clk 50
 
-* input: two warm-up conversions at zero, then 30 levels from -480 to +480 mV
-* (even ones rising with a plain and b shifted, odd ones falling with the modes swapped)
+* input: four conversions at zero while the common-mode loops settle, then 28 levels from
+* -480 to +480 mV (even ones rising with a plain and b shifted, odd ones falling with the modes swapped)
 Vinp vinp_src 0 pwl(0 0.6
-+ 175n 0.600000 175.2n 0.360000
-+ 275n 0.360000 275.2n 0.393103
-+ 375n 0.393103 375.2n 0.426207
-+ 475n 0.426207 475.2n 0.459310
-+ 575n 0.459310 575.2n 0.492414
-+ 675n 0.492414 675.2n 0.525517
-+ 775n 0.525517 775.2n 0.558621
-+ 875n 0.558621 875.2n 0.591724
-+ 975n 0.591724 975.2n 0.624828
-+ 1075n 0.624828 1075.2n 0.657931
-+ 1175n 0.657931 1175.2n 0.691034
-+ 1275n 0.691034 1275.2n 0.724138
-+ 1375n 0.724138 1375.2n 0.757241
-+ 1475n 0.757241 1475.2n 0.790345
-+ 1575n 0.790345 1575.2n 0.823448
-+ 1675n 0.823448 1675.2n 0.840000
-+ 1775n 0.840000 1775.2n 0.806897
-+ 1875n 0.806897 1875.2n 0.773793
-+ 1975n 0.773793 1975.2n 0.740690
-+ 2075n 0.740690 2075.2n 0.707586
-+ 2175n 0.707586 2175.2n 0.674483
-+ 2275n 0.674483 2275.2n 0.641379
-+ 2375n 0.641379 2375.2n 0.608276
-+ 2475n 0.608276 2475.2n 0.575172
-+ 2575n 0.575172 2575.2n 0.542069
-+ 2675n 0.542069 2675.2n 0.508966
-+ 2775n 0.508966 2775.2n 0.475862
-+ 2875n 0.475862 2875.2n 0.442759
-+ 2975n 0.442759 2975.2n 0.409655
-+ 3075n 0.409655 3075.2n 0.376552
++ 375n 0.600000 375.2n 0.360000
++ 475n 0.360000 475.2n 0.395556
++ 575n 0.395556 575.2n 0.431111
++ 675n 0.431111 675.2n 0.466667
++ 775n 0.466667 775.2n 0.502222
++ 875n 0.502222 875.2n 0.537778
++ 975n 0.537778 975.2n 0.573333
++ 1075n 0.573333 1075.2n 0.608889
++ 1175n 0.608889 1175.2n 0.644444
++ 1275n 0.644444 1275.2n 0.680000
++ 1375n 0.680000 1375.2n 0.715556
++ 1475n 0.715556 1475.2n 0.751111
++ 1575n 0.751111 1575.2n 0.786667
++ 1675n 0.786667 1675.2n 0.822222
++ 1775n 0.822222 1775.2n 0.840000
++ 1875n 0.840000 1875.2n 0.804444
++ 1975n 0.804444 1975.2n 0.768889
++ 2075n 0.768889 2075.2n 0.733333
++ 2175n 0.733333 2175.2n 0.697778
++ 2275n 0.697778 2275.2n 0.662222
++ 2375n 0.662222 2375.2n 0.626667
++ 2475n 0.626667 2475.2n 0.591111
++ 2575n 0.591111 2575.2n 0.555556
++ 2675n 0.555556 2675.2n 0.520000
++ 2775n 0.520000 2775.2n 0.484444
++ 2875n 0.484444 2875.2n 0.448889
++ 2975n 0.448889 2975.2n 0.413333
++ 3075n 0.413333 3075.2n 0.377778
 + )
 Vinn vinn_src 0 pwl(0 0.6
-+ 175n 0.600000 175.2n 0.840000
-+ 275n 0.840000 275.2n 0.806897
-+ 375n 0.806897 375.2n 0.773793
-+ 475n 0.773793 475.2n 0.740690
-+ 575n 0.740690 575.2n 0.707586
-+ 675n 0.707586 675.2n 0.674483
-+ 775n 0.674483 775.2n 0.641379
-+ 875n 0.641379 875.2n 0.608276
-+ 975n 0.608276 975.2n 0.575172
-+ 1075n 0.575172 1075.2n 0.542069
-+ 1175n 0.542069 1175.2n 0.508966
-+ 1275n 0.508966 1275.2n 0.475862
-+ 1375n 0.475862 1375.2n 0.442759
-+ 1475n 0.442759 1475.2n 0.409655
-+ 1575n 0.409655 1575.2n 0.376552
-+ 1675n 0.376552 1675.2n 0.360000
-+ 1775n 0.360000 1775.2n 0.393103
-+ 1875n 0.393103 1875.2n 0.426207
-+ 1975n 0.426207 1975.2n 0.459310
-+ 2075n 0.459310 2075.2n 0.492414
-+ 2175n 0.492414 2175.2n 0.525517
-+ 2275n 0.525517 2275.2n 0.558621
-+ 2375n 0.558621 2375.2n 0.591724
-+ 2475n 0.591724 2475.2n 0.624828
-+ 2575n 0.624828 2575.2n 0.657931
-+ 2675n 0.657931 2675.2n 0.691034
-+ 2775n 0.691034 2775.2n 0.724138
-+ 2875n 0.724138 2875.2n 0.757241
-+ 2975n 0.757241 2975.2n 0.790345
-+ 3075n 0.790345 3075.2n 0.823448
++ 375n 0.600000 375.2n 0.840000
++ 475n 0.840000 475.2n 0.804444
++ 575n 0.804444 575.2n 0.768889
++ 675n 0.768889 675.2n 0.733333
++ 775n 0.733333 775.2n 0.697778
++ 875n 0.697778 875.2n 0.662222
++ 975n 0.662222 975.2n 0.626667
++ 1075n 0.626667 1075.2n 0.591111
++ 1175n 0.591111 1175.2n 0.555556
++ 1275n 0.555556 1275.2n 0.520000
++ 1375n 0.520000 1375.2n 0.484444
++ 1475n 0.484444 1475.2n 0.448889
++ 1575n 0.448889 1575.2n 0.413333
++ 1675n 0.413333 1675.2n 0.377778
++ 1775n 0.377778 1775.2n 0.360000
++ 1875n 0.360000 1875.2n 0.395556
++ 1975n 0.395556 1975.2n 0.431111
++ 2075n 0.431111 2075.2n 0.466667
++ 2175n 0.466667 2175.2n 0.502222
++ 2275n 0.502222 2275.2n 0.537778
++ 2375n 0.537778 2375.2n 0.573333
++ 2475n 0.573333 2475.2n 0.608889
++ 2575n 0.608889 2575.2n 0.644444
++ 2675n 0.644444 2675.2n 0.680000
++ 2775n 0.680000 2775.2n 0.715556
++ 2875n 0.715556 2875.2n 0.751111
++ 2975n 0.751111 2975.2n 0.786667
++ 3075n 0.786667 3075.2n 0.822222
 + )
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
 
-* modes swap in mid-p2 of conversion 16
-Vmodea mode_a_src 0 pwl(0 0 1675n 0 1675.2n {vdd})
-Vmodeb mode_b_src 0 pwl(0 {vdd} 1675n {vdd} 1675.2n 0)
+* modes swap in mid-p2 of conversion 17
+Vmodea mode_a_src 0 pwl(0 0 1775n 0 1775.2n {vdd})
+Vmodeb mode_b_src 0 pwl(0 {vdd} 1775n {vdd} 1775.2n 0)
 Rmodea mode_a_src mode_a 50
 Rmodeb mode_b_src mode_b 50
 
@@ -123,9 +119,11 @@ xcan2 can 0 cap_cmim w=4.4u l=4.4u
 xcbp2 cbp 0 cap_cmim w=4.4u l=4.4u
 xcbn2 cbn 0 cap_cmim w=4.4u l=4.4u
 
-* 1 Tohm on every node gives the switched-capacitor nodes a DC path for the operating point.
+* 1 Tohm on every node gives the switched-capacitor nodes a DC path for the operating point,
+* and each CMFB sense node starts near its settled level rather than wherever that path leaves it.
 * reltol of 1e-3 holds the residue to 0.5 mV, a tenth of a backend LSB.
 .options rshunt=1e12 reltol=1e-3
+.ic v(xdut.xa.xmdac.sense)=0.39 v(xdut.xb.xmdac.sense)=0.39
 
 .control
 set num_threads=1
@@ -133,7 +131,7 @@ tran 1n 3200n
 
 * mean power from supply, references and common mode while converting
 let power = -(v(vdd)*i(vsupply) + v(vrefp_src)*i(vrefp) + v(vrefn_src)*i(vrefn) + v(vcm_src)*i(vcm))
-meas tran power_w avg power from=200n to=3200n
+meas tran power_w avg power from=400n to=3200n
 let power_mw = power_w*1e3
 print power_mw
 

@@ -11,16 +11,38 @@ Rrefp vrefp_src vrefp 10
 Rrefn vrefn_src vrefn 10
 Rcm vcm_src vcm 10
 
-* amplify phases of 350 ns, so the residue 300 ns into p2 stands for the settled value
-Vclk clk_src 0 pulse({vdd} 0 50n 0.2n 0.2n 349.8n 400n)
+* six 10 MHz cycles for the common-mode loop to settle, then four conversions whose
+* amplify phases last 350 ns, so the residue 300 ns into p2 stands for the settled value
+Vclk clk_src 0 pwl(0 {vdd}
++ 50n {vdd} 50.2n 0
++ 100n 0 100.2n {vdd}
++ 150n {vdd} 150.2n 0
++ 200n 0 200.2n {vdd}
++ 250n {vdd} 250.2n 0
++ 300n 0 300.2n {vdd}
++ 350n {vdd} 350.2n 0
++ 400n 0 400.2n {vdd}
++ 450n {vdd} 450.2n 0
++ 500n 0 500.2n {vdd}
++ 550n {vdd} 550.2n 0
++ 600n 0 600.2n {vdd}
++ 650n {vdd} 650.2n 0
++ 1000n 0 1000.2n {vdd}
++ 1050n {vdd} 1050.2n 0
++ 1400n 0 1400.2n {vdd}
++ 1450n {vdd} 1450.2n 0
++ 1800n 0 1800.2n {vdd}
++ 1850n {vdd} 1850.2n 0
++ 2200n 0 2200.2n {vdd}
++ )
 Rclk clk_src clk 50
 
-* warm-up, then +0.5 V and -0.5 V residues in the plain mode and in the shifted mode
-Vinp vinp_src 0 pwl(0 0.6 200n 0.6 200.2n 0.85 600n 0.85 600.2n 0.35 1000n 0.35 1000.2n 0.474750 1400n 0.474750 1400.2n 0.35)
-Vinn vinn_src 0 pwl(0 0.6 200n 0.6 200.2n 0.35 600n 0.35 600.2n 0.85 1000n 0.85 1000.2n 0.725250 1400n 0.725250 1400.2n 0.85)
+* residues of +0.5 V and -0.5 V in the plain mode, then +0.5 V and -0.5 V in the shifted mode
+Vinp vinp_src 0 pwl(0 0.6 575n 0.6 575.2n 0.85 975n 0.85 975.2n 0.35 1375n 0.35 1375.2n 0.474750 1775n 0.474750 1775.2n 0.35)
+Vinn vinn_src 0 pwl(0 0.6 575n 0.6 575.2n 0.35 975n 0.35 975.2n 0.85 1375n 0.85 1375.2n 0.725250 1775n 0.725250 1775.2n 0.85)
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
-Vmode mode_src 0 pwl(0 0 1000n 0 1000.2n {vdd})
+Vmode mode_src 0 pwl(0 0 1375n 0 1375.2n {vdd})
 Rmode mode_src mode 50
 
 xphase clk p1 p1b p1e p1eb p2 p2b vdd 0 phasegen
@@ -37,20 +59,24 @@ xcln cln 0 cap_cmim w=14.09u l=14.09u
 xclp2 clp 0 cap_cmim w=4.4u l=4.4u
 xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 
-* 1 Tohm on every node gives the switched-capacitor nodes a DC path for the operating point
+* 1 Tohm on every node gives the switched-capacitor nodes a DC path for the operating point,
+* and the CMFB sense node starts near its settled level rather than wherever that path leaves it
 .options rshunt=1e12 reltol=1e-4
+.ic v(xhalf.xmdac.sense)=0.39
 
 .control
 set num_threads=1
-tran 0.2n 2000n
+tran 0.2n 2210n
 
-* OTA differentials at the end of each sampling phase
+* OTA differentials at the end of each sampling phase before a long amplify phase
+let outdiff = v(resp)-v(resn)
+let firstdiff = v(xhalf.xmdac.o1p)-v(xhalf.xmdac.o1n)
 let out_p1 = vector(4)
 let stage1_p1 = vector(4)
 let index = 0
-foreach when 447n 847n 1247n 1647n
-  meas tran out_end find v(resp,resn) at=$when
-  meas tran first_end find v(xhalf.xmdac.o1p,xhalf.xmdac.o1n) at=$when
+foreach when 647n 1047n 1447n 1847n
+  meas tran out_end find outdiff at=$when
+  meas tran first_end find firstdiff at=$when
   let out_p1[index] = abs(out_end)
   let stage1_p1[index] = abs(first_end)
   let index = index + 1
