@@ -1,0 +1,54 @@
+# Comparator design notes
+
+These are the failures we met while sizing the comparator, with their causes and fixes.
+All figures are from the schematic. Offsets come from `benches/comparator.sp`, whose references
+arrive through 10 ohm and whose inputs see 50 ohm and 700 fF.
+
+## Offset that followed the previous decision
+
+The first cut drove a NAND set-reset latch straight from the StrongARM outputs `on` and `op`.
+It showed a systematic offset of 6.7 mV at the zero threshold at tt, where the circuit is symmetric.
+The gate load that each NAND puts on its input depends on the latch state, because one of the
+two stacked NMOS devices is on and the other is not. The bench clears q before every test strobe,
+so the latch was always in the same state and `on` always saw the heavier load.
+We now buffer `on` and `op` with one inverter each, whose input is in the same state on both sides
+during reset, and use a NOR latch behind them. The zero-threshold offset dropped to 0.01 mV.
+
+## Kickback at the outer thresholds
+
+With an 8 um tail switch, the outer shifted threshold (references at 0.7875 and 0.4125 V) was
+28 mV high at tt. During reset the shared source node floats up to about the highest gate voltage.
+When the tail switch closes it falls by 0.5 to 0.9 V, and the input devices draw their channel charge
+from their gates. At the outer threshold only the high devices (vinp and refp) turn on. The input,
+behind 50 ohm and 700 fF, dips by several millivolts for a few hundred picoseconds, while the bench
+reference behind 10 ohm barely moves. A smaller tail limits the current, so the source node falls
+more slowly and less charge is drawn while the comparator decides. Tails of 8, 4, 2 and 1 um gave
+16, 13, 9 and 5 mV at tt in the first sized version. The tail also carries the latch current, and
+a weak tail makes regeneration slow, so the final tail is 3 um. This shift is systematic and depends
+on the source impedances that the comparator sees, so the bench figure is not the threshold error in
+the sub-ADC. The sub-ADC bench measures that.
+
+## Offset sigma above the limit
+
+The first sized version had 10 um2 input devices and a 3 um / 0.3 um NMOS latch pair.
+Forty samples at tt gave a sigma of 5.9 mV at the outer threshold and 3.5 mV at zero.
+Growing only the input devices (18 and then 24 um2) did not help (4.2 and 4.6 mV), so we fitted
+each sample's offset against its devices' drawn `delvto`, `factuo` and `l`.
+At the outer threshold the input devices refer at about 2 mV per mV, as expected, but the NMOS
+latch pair refers at about 0.9 mV per mV and the PMOS latch pair at about 0.6 mV per mV.
+The gain in front of the latch is small when only one input pair conducts, so the latch devices
+matter nearly as much as the inputs. The 2 nm dL term of the inputs added about 1 mV.
+Making the latch pairs long (L = 1 to 1.5 um) then made regeneration so slow that `on` and `op`
+sat near mid-rail for a nanosecond, and the mismatch of the small buffer inverters decided instead.
+The latch pairs are now wide at L = 0.5 um (NMOS 24 um, PMOS 16 um), the buffers are skewed to trip
+low, and the input devices have L = 1.25 um at 30 um2, which keeps their load near 50 fF.
+
+## Ladder taps pulled by 250 mV
+
+In the first sub-ADC run every tap fell by up to 250 mV when the comparators were strobed and rose
+by as much when they reset, because the channel charge of the reference devices is drawn and then
+returned. All taps move together, so they recover through the whole ladder, with a time constant
+of about 12 ns. At the next strobe they were still about 8 mV high, and most thresholds moved by
+more than 8 mV. The comparator now resets itself about 3 ns after the strobe (`en` is clk gated by
+clk delayed through six slow inverters), while the set-reset latch holds q through the rest of p2.
+The charge comes back before the ladder has moved much, and the taps then have 95 ns to settle.
