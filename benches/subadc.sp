@@ -21,205 +21,205 @@ Vmodeb modebs 0 PWL(0 {vdd} 9801n {vdd} 9801.2n 0)
 Rmode modes mode_q 50
 Rmodeb modebs mode_qb 50
 
-* input: -0.5 V, sixteen 4 mV steps from 30 mV below to 30 mV above each threshold, +0.5 V, in each mode
+* input: -0.5 V, sixteen 8 mV steps from 60 mV below to 60 mV above each threshold, +0.5 V, in each mode
 Vinp inps 0 PWL(
-+ 0n 0.35000 110n 0.35000 110.2n 0.42875 210n 0.42875
-+ 210.2n 0.43075 310n 0.43075 310.2n 0.43275 410n 0.43275
-+ 410.2n 0.43475 510n 0.43475 510.2n 0.43675 610n 0.43675
-+ 610.2n 0.43875 710n 0.43875 710.2n 0.44075 810n 0.44075
-+ 810.2n 0.44275 910n 0.44275 910.2n 0.44475 1010n 0.44475
-+ 1010.2n 0.44675 1110n 0.44675 1110.2n 0.44875 1210n 0.44875
-+ 1210.2n 0.45075 1310n 0.45075 1310.2n 0.45275 1410n 0.45275
-+ 1410.2n 0.45475 1510n 0.45475 1510.2n 0.45675 1610n 0.45675
-+ 1610.2n 0.45875 1710n 0.45875 1710.2n 0.49125 1810n 0.49125
-+ 1810.2n 0.49325 1910n 0.49325 1910.2n 0.49525 2010n 0.49525
-+ 2010.2n 0.49725 2110n 0.49725 2110.2n 0.49925 2210n 0.49925
-+ 2210.2n 0.50125 2310n 0.50125 2310.2n 0.50325 2410n 0.50325
-+ 2410.2n 0.50525 2510n 0.50525 2510.2n 0.50725 2610n 0.50725
-+ 2610.2n 0.50925 2710n 0.50925 2710.2n 0.51125 2810n 0.51125
-+ 2810.2n 0.51325 2910n 0.51325 2910.2n 0.51525 3010n 0.51525
-+ 3010.2n 0.51725 3110n 0.51725 3110.2n 0.51925 3210n 0.51925
-+ 3210.2n 0.52125 3310n 0.52125 3310.2n 0.55375 3410n 0.55375
-+ 3410.2n 0.55575 3510n 0.55575 3510.2n 0.55775 3610n 0.55775
-+ 3610.2n 0.55975 3710n 0.55975 3710.2n 0.56175 3810n 0.56175
-+ 3810.2n 0.56375 3910n 0.56375 3910.2n 0.56575 4010n 0.56575
-+ 4010.2n 0.56775 4110n 0.56775 4110.2n 0.56975 4210n 0.56975
-+ 4210.2n 0.57175 4310n 0.57175 4310.2n 0.57375 4410n 0.57375
-+ 4410.2n 0.57575 4510n 0.57575 4510.2n 0.57775 4610n 0.57775
-+ 4610.2n 0.57975 4710n 0.57975 4710.2n 0.58175 4810n 0.58175
-+ 4810.2n 0.58375 4910n 0.58375 4910.2n 0.61625 5010n 0.61625
-+ 5010.2n 0.61825 5110n 0.61825 5110.2n 0.62025 5210n 0.62025
-+ 5210.2n 0.62225 5310n 0.62225 5310.2n 0.62425 5410n 0.62425
-+ 5410.2n 0.62625 5510n 0.62625 5510.2n 0.62825 5610n 0.62825
-+ 5610.2n 0.63025 5710n 0.63025 5710.2n 0.63225 5810n 0.63225
-+ 5810.2n 0.63425 5910n 0.63425 5910.2n 0.63625 6010n 0.63625
-+ 6010.2n 0.63825 6110n 0.63825 6110.2n 0.64025 6210n 0.64025
-+ 6210.2n 0.64225 6310n 0.64225 6310.2n 0.64425 6410n 0.64425
-+ 6410.2n 0.64625 6510n 0.64625 6510.2n 0.67875 6610n 0.67875
-+ 6610.2n 0.68075 6710n 0.68075 6710.2n 0.68275 6810n 0.68275
-+ 6810.2n 0.68475 6910n 0.68475 6910.2n 0.68675 7010n 0.68675
-+ 7010.2n 0.68875 7110n 0.68875 7110.2n 0.69075 7210n 0.69075
-+ 7210.2n 0.69275 7310n 0.69275 7310.2n 0.69475 7410n 0.69475
-+ 7410.2n 0.69675 7510n 0.69675 7510.2n 0.69875 7610n 0.69875
-+ 7610.2n 0.70075 7710n 0.70075 7710.2n 0.70275 7810n 0.70275
-+ 7810.2n 0.70475 7910n 0.70475 7910.2n 0.70675 8010n 0.70675
-+ 8010.2n 0.70875 8110n 0.70875 8110.2n 0.74125 8210n 0.74125
-+ 8210.2n 0.74325 8310n 0.74325 8310.2n 0.74525 8410n 0.74525
-+ 8410.2n 0.74725 8510n 0.74725 8510.2n 0.74925 8610n 0.74925
-+ 8610.2n 0.75125 8710n 0.75125 8710.2n 0.75325 8810n 0.75325
-+ 8810.2n 0.75525 8910n 0.75525 8910.2n 0.75725 9010n 0.75725
-+ 9010.2n 0.75925 9110n 0.75925 9110.2n 0.76125 9210n 0.76125
-+ 9210.2n 0.76325 9310n 0.76325 9310.2n 0.76525 9410n 0.76525
-+ 9410.2n 0.76725 9510n 0.76725 9510.2n 0.76925 9610n 0.76925
-+ 9610.2n 0.77125 9710n 0.77125 9710.2n 0.85000 9810n 0.85000
-+ 9810.2n 0.35000 9910n 0.35000 9910.2n 0.46000 10010n 0.46000
-+ 10010n 0.46200 10110n 0.46200 10110n 0.46400 10210n 0.46400
-+ 10210n 0.46600 10310n 0.46600 10310n 0.46800 10410n 0.46800
-+ 10410n 0.47000 10510n 0.47000 10510n 0.47200 10610n 0.47200
-+ 10610n 0.47400 10710n 0.47400 10710n 0.47600 10810n 0.47600
-+ 10810n 0.47800 10910n 0.47800 10910n 0.48000 11010n 0.48000
-+ 11010n 0.48200 11110n 0.48200 11110n 0.48400 11210n 0.48400
-+ 11210n 0.48600 11310n 0.48600 11310n 0.48800 11410n 0.48800
-+ 11410n 0.49000 11510n 0.49000 11510n 0.52250 11610n 0.52250
-+ 11610n 0.52450 11710n 0.52450 11710n 0.52650 11810n 0.52650
-+ 11810n 0.52850 11910n 0.52850 11910n 0.53050 12010n 0.53050
-+ 12010n 0.53250 12110n 0.53250 12110n 0.53450 12210n 0.53450
-+ 12210n 0.53650 12310n 0.53650 12310n 0.53850 12410n 0.53850
-+ 12410n 0.54050 12510n 0.54050 12510n 0.54250 12610n 0.54250
-+ 12610n 0.54450 12710n 0.54450 12710n 0.54650 12810n 0.54650
-+ 12810n 0.54850 12910n 0.54850 12910n 0.55050 13010n 0.55050
-+ 13010n 0.55250 13110n 0.55250 13110n 0.58500 13210n 0.58500
-+ 13210n 0.58700 13310n 0.58700 13310n 0.58900 13410n 0.58900
-+ 13410n 0.59100 13510n 0.59100 13510n 0.59300 13610n 0.59300
-+ 13610n 0.59500 13710n 0.59500 13710n 0.59700 13810n 0.59700
-+ 13810n 0.59900 13910n 0.59900 13910n 0.60100 14010n 0.60100
-+ 14010n 0.60300 14110n 0.60300 14110n 0.60500 14210n 0.60500
-+ 14210n 0.60700 14310n 0.60700 14310n 0.60900 14410n 0.60900
-+ 14410n 0.61100 14510n 0.61100 14510n 0.61300 14610n 0.61300
-+ 14610n 0.61500 14710n 0.61500 14710n 0.64750 14810n 0.64750
-+ 14810n 0.64950 14910n 0.64950 14910n 0.65150 15010n 0.65150
-+ 15010n 0.65350 15110n 0.65350 15110n 0.65550 15210n 0.65550
-+ 15210n 0.65750 15310n 0.65750 15310n 0.65950 15410n 0.65950
-+ 15410n 0.66150 15510n 0.66150 15510n 0.66350 15610n 0.66350
-+ 15610n 0.66550 15710n 0.66550 15710n 0.66750 15810n 0.66750
-+ 15810n 0.66950 15910n 0.66950 15910n 0.67150 16010n 0.67150
-+ 16010n 0.67350 16110n 0.67350 16110n 0.67550 16210n 0.67550
-+ 16210n 0.67750 16310n 0.67750 16310n 0.71000 16410n 0.71000
-+ 16410n 0.71200 16510n 0.71200 16510n 0.71400 16610n 0.71400
-+ 16610n 0.71600 16710n 0.71600 16710n 0.71800 16810n 0.71800
-+ 16810n 0.72000 16910n 0.72000 16910n 0.72200 17010n 0.72200
-+ 17010n 0.72400 17110n 0.72400 17110n 0.72600 17210n 0.72600
-+ 17210n 0.72800 17310n 0.72800 17310n 0.73000 17410n 0.73000
-+ 17410n 0.73200 17510n 0.73200 17510n 0.73400 17610n 0.73400
-+ 17610n 0.73600 17710n 0.73600 17710n 0.73800 17810n 0.73800
-+ 17810n 0.74000 17910n 0.74000 17910n 0.77250 18010n 0.77250
-+ 18010n 0.77450 18110n 0.77450 18110n 0.77650 18210n 0.77650
-+ 18210n 0.77850 18310n 0.77850 18310n 0.78050 18410n 0.78050
-+ 18410n 0.78250 18510n 0.78250 18510n 0.78450 18610n 0.78450
-+ 18610n 0.78650 18710n 0.78650 18710n 0.78850 18810n 0.78850
-+ 18810n 0.79050 18910n 0.79050 18910n 0.79250 19010n 0.79250
-+ 19010n 0.79450 19110n 0.79450 19110n 0.79650 19210n 0.79650
-+ 19210n 0.79850 19310n 0.79850 19310n 0.80050 19410n 0.80050
-+ 19410n 0.80250 19510n 0.80250 19510n 0.85000)
++ 0n 0.35000 110n 0.35000 110.2n 0.41375 210n 0.41375
++ 210.2n 0.41775 310n 0.41775 310.2n 0.42175 410n 0.42175
++ 410.2n 0.42575 510n 0.42575 510.2n 0.42975 610n 0.42975
++ 610.2n 0.43375 710n 0.43375 710.2n 0.43775 810n 0.43775
++ 810.2n 0.44175 910n 0.44175 910.2n 0.44575 1010n 0.44575
++ 1010.2n 0.44975 1110n 0.44975 1110.2n 0.45375 1210n 0.45375
++ 1210.2n 0.45775 1310n 0.45775 1310.2n 0.46175 1410n 0.46175
++ 1410.2n 0.46575 1510n 0.46575 1510.2n 0.46975 1610n 0.46975
++ 1610.2n 0.47375 1710n 0.47375 1710.2n 0.47625 1810n 0.47625
++ 1810.2n 0.48025 1910n 0.48025 1910.2n 0.48425 2010n 0.48425
++ 2010.2n 0.48825 2110n 0.48825 2110.2n 0.49225 2210n 0.49225
++ 2210.2n 0.49625 2310n 0.49625 2310.2n 0.50025 2410n 0.50025
++ 2410.2n 0.50425 2510n 0.50425 2510.2n 0.50825 2610n 0.50825
++ 2610.2n 0.51225 2710n 0.51225 2710.2n 0.51625 2810n 0.51625
++ 2810.2n 0.52025 2910n 0.52025 2910.2n 0.52425 3010n 0.52425
++ 3010.2n 0.52825 3110n 0.52825 3110.2n 0.53225 3210n 0.53225
++ 3210.2n 0.53625 3310n 0.53625 3310.2n 0.53875 3410n 0.53875
++ 3410.2n 0.54275 3510n 0.54275 3510.2n 0.54675 3610n 0.54675
++ 3610.2n 0.55075 3710n 0.55075 3710.2n 0.55475 3810n 0.55475
++ 3810.2n 0.55875 3910n 0.55875 3910.2n 0.56275 4010n 0.56275
++ 4010.2n 0.56675 4110n 0.56675 4110.2n 0.57075 4210n 0.57075
++ 4210.2n 0.57475 4310n 0.57475 4310.2n 0.57875 4410n 0.57875
++ 4410.2n 0.58275 4510n 0.58275 4510.2n 0.58675 4610n 0.58675
++ 4610.2n 0.59075 4710n 0.59075 4710.2n 0.59475 4810n 0.59475
++ 4810.2n 0.59875 4910n 0.59875 4910.2n 0.60125 5010n 0.60125
++ 5010.2n 0.60525 5110n 0.60525 5110.2n 0.60925 5210n 0.60925
++ 5210.2n 0.61325 5310n 0.61325 5310.2n 0.61725 5410n 0.61725
++ 5410.2n 0.62125 5510n 0.62125 5510.2n 0.62525 5610n 0.62525
++ 5610.2n 0.62925 5710n 0.62925 5710.2n 0.63325 5810n 0.63325
++ 5810.2n 0.63725 5910n 0.63725 5910.2n 0.64125 6010n 0.64125
++ 6010.2n 0.64525 6110n 0.64525 6110.2n 0.64925 6210n 0.64925
++ 6210.2n 0.65325 6310n 0.65325 6310.2n 0.65725 6410n 0.65725
++ 6410.2n 0.66125 6510n 0.66125 6510.2n 0.66375 6610n 0.66375
++ 6610.2n 0.66775 6710n 0.66775 6710.2n 0.67175 6810n 0.67175
++ 6810.2n 0.67575 6910n 0.67575 6910.2n 0.67975 7010n 0.67975
++ 7010.2n 0.68375 7110n 0.68375 7110.2n 0.68775 7210n 0.68775
++ 7210.2n 0.69175 7310n 0.69175 7310.2n 0.69575 7410n 0.69575
++ 7410.2n 0.69975 7510n 0.69975 7510.2n 0.70375 7610n 0.70375
++ 7610.2n 0.70775 7710n 0.70775 7710.2n 0.71175 7810n 0.71175
++ 7810.2n 0.71575 7910n 0.71575 7910.2n 0.71975 8010n 0.71975
++ 8010.2n 0.72375 8110n 0.72375 8110.2n 0.72625 8210n 0.72625
++ 8210.2n 0.73025 8310n 0.73025 8310.2n 0.73425 8410n 0.73425
++ 8410.2n 0.73825 8510n 0.73825 8510.2n 0.74225 8610n 0.74225
++ 8610.2n 0.74625 8710n 0.74625 8710.2n 0.75025 8810n 0.75025
++ 8810.2n 0.75425 8910n 0.75425 8910.2n 0.75825 9010n 0.75825
++ 9010.2n 0.76225 9110n 0.76225 9110.2n 0.76625 9210n 0.76625
++ 9210.2n 0.77025 9310n 0.77025 9310.2n 0.77425 9410n 0.77425
++ 9410.2n 0.77825 9510n 0.77825 9510.2n 0.78225 9610n 0.78225
++ 9610.2n 0.78625 9710n 0.78625 9710.2n 0.85000 9810n 0.85000
++ 9810.2n 0.35000 9910n 0.35000 9910.2n 0.44500 10010n 0.44500
++ 10010n 0.44900 10110n 0.44900 10110n 0.45300 10210n 0.45300
++ 10210n 0.45700 10310n 0.45700 10310n 0.46100 10410n 0.46100
++ 10410n 0.46500 10510n 0.46500 10510n 0.46900 10610n 0.46900
++ 10610n 0.47300 10710n 0.47300 10710n 0.47700 10810n 0.47700
++ 10810n 0.48100 10910n 0.48100 10910n 0.48500 11010n 0.48500
++ 11010n 0.48900 11110n 0.48900 11110n 0.49300 11210n 0.49300
++ 11210n 0.49700 11310n 0.49700 11310n 0.50100 11410n 0.50100
++ 11410n 0.50500 11510n 0.50500 11510n 0.50750 11610n 0.50750
++ 11610n 0.51150 11710n 0.51150 11710n 0.51550 11810n 0.51550
++ 11810n 0.51950 11910n 0.51950 11910n 0.52350 12010n 0.52350
++ 12010n 0.52750 12110n 0.52750 12110n 0.53150 12210n 0.53150
++ 12210n 0.53550 12310n 0.53550 12310n 0.53950 12410n 0.53950
++ 12410n 0.54350 12510n 0.54350 12510n 0.54750 12610n 0.54750
++ 12610n 0.55150 12710n 0.55150 12710n 0.55550 12810n 0.55550
++ 12810n 0.55950 12910n 0.55950 12910n 0.56350 13010n 0.56350
++ 13010n 0.56750 13110n 0.56750 13110n 0.57000 13210n 0.57000
++ 13210n 0.57400 13310n 0.57400 13310n 0.57800 13410n 0.57800
++ 13410n 0.58200 13510n 0.58200 13510n 0.58600 13610n 0.58600
++ 13610n 0.59000 13710n 0.59000 13710n 0.59400 13810n 0.59400
++ 13810n 0.59800 13910n 0.59800 13910n 0.60200 14010n 0.60200
++ 14010n 0.60600 14110n 0.60600 14110n 0.61000 14210n 0.61000
++ 14210n 0.61400 14310n 0.61400 14310n 0.61800 14410n 0.61800
++ 14410n 0.62200 14510n 0.62200 14510n 0.62600 14610n 0.62600
++ 14610n 0.63000 14710n 0.63000 14710n 0.63250 14810n 0.63250
++ 14810n 0.63650 14910n 0.63650 14910n 0.64050 15010n 0.64050
++ 15010n 0.64450 15110n 0.64450 15110n 0.64850 15210n 0.64850
++ 15210n 0.65250 15310n 0.65250 15310n 0.65650 15410n 0.65650
++ 15410n 0.66050 15510n 0.66050 15510n 0.66450 15610n 0.66450
++ 15610n 0.66850 15710n 0.66850 15710n 0.67250 15810n 0.67250
++ 15810n 0.67650 15910n 0.67650 15910n 0.68050 16010n 0.68050
++ 16010n 0.68450 16110n 0.68450 16110n 0.68850 16210n 0.68850
++ 16210n 0.69250 16310n 0.69250 16310n 0.69500 16410n 0.69500
++ 16410n 0.69900 16510n 0.69900 16510n 0.70300 16610n 0.70300
++ 16610n 0.70700 16710n 0.70700 16710n 0.71100 16810n 0.71100
++ 16810n 0.71500 16910n 0.71500 16910n 0.71900 17010n 0.71900
++ 17010n 0.72300 17110n 0.72300 17110n 0.72700 17210n 0.72700
++ 17210n 0.73100 17310n 0.73100 17310n 0.73500 17410n 0.73500
++ 17410n 0.73900 17510n 0.73900 17510n 0.74300 17610n 0.74300
++ 17610n 0.74700 17710n 0.74700 17710n 0.75100 17810n 0.75100
++ 17810n 0.75500 17910n 0.75500 17910n 0.75750 18010n 0.75750
++ 18010n 0.76150 18110n 0.76150 18110n 0.76550 18210n 0.76550
++ 18210n 0.76950 18310n 0.76950 18310n 0.77350 18410n 0.77350
++ 18410n 0.77750 18510n 0.77750 18510n 0.78150 18610n 0.78150
++ 18610n 0.78550 18710n 0.78550 18710n 0.78950 18810n 0.78950
++ 18810n 0.79350 18910n 0.79350 18910n 0.79750 19010n 0.79750
++ 19010n 0.80150 19110n 0.80150 19110n 0.80550 19210n 0.80550
++ 19210n 0.80950 19310n 0.80950 19310n 0.81350 19410n 0.81350
++ 19410n 0.81750 19510n 0.81750 19510n 0.85000)
 Vinn inns 0 PWL(
-+ 0n 0.85000 110n 0.85000 110.2n 0.77125 210n 0.77125
-+ 210.2n 0.76925 310n 0.76925 310.2n 0.76725 410n 0.76725
-+ 410.2n 0.76525 510n 0.76525 510.2n 0.76325 610n 0.76325
-+ 610.2n 0.76125 710n 0.76125 710.2n 0.75925 810n 0.75925
-+ 810.2n 0.75725 910n 0.75725 910.2n 0.75525 1010n 0.75525
-+ 1010.2n 0.75325 1110n 0.75325 1110.2n 0.75125 1210n 0.75125
-+ 1210.2n 0.74925 1310n 0.74925 1310.2n 0.74725 1410n 0.74725
-+ 1410.2n 0.74525 1510n 0.74525 1510.2n 0.74325 1610n 0.74325
-+ 1610.2n 0.74125 1710n 0.74125 1710.2n 0.70875 1810n 0.70875
-+ 1810.2n 0.70675 1910n 0.70675 1910.2n 0.70475 2010n 0.70475
-+ 2010.2n 0.70275 2110n 0.70275 2110.2n 0.70075 2210n 0.70075
-+ 2210.2n 0.69875 2310n 0.69875 2310.2n 0.69675 2410n 0.69675
-+ 2410.2n 0.69475 2510n 0.69475 2510.2n 0.69275 2610n 0.69275
-+ 2610.2n 0.69075 2710n 0.69075 2710.2n 0.68875 2810n 0.68875
-+ 2810.2n 0.68675 2910n 0.68675 2910.2n 0.68475 3010n 0.68475
-+ 3010.2n 0.68275 3110n 0.68275 3110.2n 0.68075 3210n 0.68075
-+ 3210.2n 0.67875 3310n 0.67875 3310.2n 0.64625 3410n 0.64625
-+ 3410.2n 0.64425 3510n 0.64425 3510.2n 0.64225 3610n 0.64225
-+ 3610.2n 0.64025 3710n 0.64025 3710.2n 0.63825 3810n 0.63825
-+ 3810.2n 0.63625 3910n 0.63625 3910.2n 0.63425 4010n 0.63425
-+ 4010.2n 0.63225 4110n 0.63225 4110.2n 0.63025 4210n 0.63025
-+ 4210.2n 0.62825 4310n 0.62825 4310.2n 0.62625 4410n 0.62625
-+ 4410.2n 0.62425 4510n 0.62425 4510.2n 0.62225 4610n 0.62225
-+ 4610.2n 0.62025 4710n 0.62025 4710.2n 0.61825 4810n 0.61825
-+ 4810.2n 0.61625 4910n 0.61625 4910.2n 0.58375 5010n 0.58375
-+ 5010.2n 0.58175 5110n 0.58175 5110.2n 0.57975 5210n 0.57975
-+ 5210.2n 0.57775 5310n 0.57775 5310.2n 0.57575 5410n 0.57575
-+ 5410.2n 0.57375 5510n 0.57375 5510.2n 0.57175 5610n 0.57175
-+ 5610.2n 0.56975 5710n 0.56975 5710.2n 0.56775 5810n 0.56775
-+ 5810.2n 0.56575 5910n 0.56575 5910.2n 0.56375 6010n 0.56375
-+ 6010.2n 0.56175 6110n 0.56175 6110.2n 0.55975 6210n 0.55975
-+ 6210.2n 0.55775 6310n 0.55775 6310.2n 0.55575 6410n 0.55575
-+ 6410.2n 0.55375 6510n 0.55375 6510.2n 0.52125 6610n 0.52125
-+ 6610.2n 0.51925 6710n 0.51925 6710.2n 0.51725 6810n 0.51725
-+ 6810.2n 0.51525 6910n 0.51525 6910.2n 0.51325 7010n 0.51325
-+ 7010.2n 0.51125 7110n 0.51125 7110.2n 0.50925 7210n 0.50925
-+ 7210.2n 0.50725 7310n 0.50725 7310.2n 0.50525 7410n 0.50525
-+ 7410.2n 0.50325 7510n 0.50325 7510.2n 0.50125 7610n 0.50125
-+ 7610.2n 0.49925 7710n 0.49925 7710.2n 0.49725 7810n 0.49725
-+ 7810.2n 0.49525 7910n 0.49525 7910.2n 0.49325 8010n 0.49325
-+ 8010.2n 0.49125 8110n 0.49125 8110.2n 0.45875 8210n 0.45875
-+ 8210.2n 0.45675 8310n 0.45675 8310.2n 0.45475 8410n 0.45475
-+ 8410.2n 0.45275 8510n 0.45275 8510.2n 0.45075 8610n 0.45075
-+ 8610.2n 0.44875 8710n 0.44875 8710.2n 0.44675 8810n 0.44675
-+ 8810.2n 0.44475 8910n 0.44475 8910.2n 0.44275 9010n 0.44275
-+ 9010.2n 0.44075 9110n 0.44075 9110.2n 0.43875 9210n 0.43875
-+ 9210.2n 0.43675 9310n 0.43675 9310.2n 0.43475 9410n 0.43475
-+ 9410.2n 0.43275 9510n 0.43275 9510.2n 0.43075 9610n 0.43075
-+ 9610.2n 0.42875 9710n 0.42875 9710.2n 0.35000 9810n 0.35000
-+ 9810.2n 0.85000 9910n 0.85000 9910.2n 0.74000 10010n 0.74000
-+ 10010n 0.73800 10110n 0.73800 10110n 0.73600 10210n 0.73600
-+ 10210n 0.73400 10310n 0.73400 10310n 0.73200 10410n 0.73200
-+ 10410n 0.73000 10510n 0.73000 10510n 0.72800 10610n 0.72800
-+ 10610n 0.72600 10710n 0.72600 10710n 0.72400 10810n 0.72400
-+ 10810n 0.72200 10910n 0.72200 10910n 0.72000 11010n 0.72000
-+ 11010n 0.71800 11110n 0.71800 11110n 0.71600 11210n 0.71600
-+ 11210n 0.71400 11310n 0.71400 11310n 0.71200 11410n 0.71200
-+ 11410n 0.71000 11510n 0.71000 11510n 0.67750 11610n 0.67750
-+ 11610n 0.67550 11710n 0.67550 11710n 0.67350 11810n 0.67350
-+ 11810n 0.67150 11910n 0.67150 11910n 0.66950 12010n 0.66950
-+ 12010n 0.66750 12110n 0.66750 12110n 0.66550 12210n 0.66550
-+ 12210n 0.66350 12310n 0.66350 12310n 0.66150 12410n 0.66150
-+ 12410n 0.65950 12510n 0.65950 12510n 0.65750 12610n 0.65750
-+ 12610n 0.65550 12710n 0.65550 12710n 0.65350 12810n 0.65350
-+ 12810n 0.65150 12910n 0.65150 12910n 0.64950 13010n 0.64950
-+ 13010n 0.64750 13110n 0.64750 13110n 0.61500 13210n 0.61500
-+ 13210n 0.61300 13310n 0.61300 13310n 0.61100 13410n 0.61100
-+ 13410n 0.60900 13510n 0.60900 13510n 0.60700 13610n 0.60700
-+ 13610n 0.60500 13710n 0.60500 13710n 0.60300 13810n 0.60300
-+ 13810n 0.60100 13910n 0.60100 13910n 0.59900 14010n 0.59900
-+ 14010n 0.59700 14110n 0.59700 14110n 0.59500 14210n 0.59500
-+ 14210n 0.59300 14310n 0.59300 14310n 0.59100 14410n 0.59100
-+ 14410n 0.58900 14510n 0.58900 14510n 0.58700 14610n 0.58700
-+ 14610n 0.58500 14710n 0.58500 14710n 0.55250 14810n 0.55250
-+ 14810n 0.55050 14910n 0.55050 14910n 0.54850 15010n 0.54850
-+ 15010n 0.54650 15110n 0.54650 15110n 0.54450 15210n 0.54450
-+ 15210n 0.54250 15310n 0.54250 15310n 0.54050 15410n 0.54050
-+ 15410n 0.53850 15510n 0.53850 15510n 0.53650 15610n 0.53650
-+ 15610n 0.53450 15710n 0.53450 15710n 0.53250 15810n 0.53250
-+ 15810n 0.53050 15910n 0.53050 15910n 0.52850 16010n 0.52850
-+ 16010n 0.52650 16110n 0.52650 16110n 0.52450 16210n 0.52450
-+ 16210n 0.52250 16310n 0.52250 16310n 0.49000 16410n 0.49000
-+ 16410n 0.48800 16510n 0.48800 16510n 0.48600 16610n 0.48600
-+ 16610n 0.48400 16710n 0.48400 16710n 0.48200 16810n 0.48200
-+ 16810n 0.48000 16910n 0.48000 16910n 0.47800 17010n 0.47800
-+ 17010n 0.47600 17110n 0.47600 17110n 0.47400 17210n 0.47400
-+ 17210n 0.47200 17310n 0.47200 17310n 0.47000 17410n 0.47000
-+ 17410n 0.46800 17510n 0.46800 17510n 0.46600 17610n 0.46600
-+ 17610n 0.46400 17710n 0.46400 17710n 0.46200 17810n 0.46200
-+ 17810n 0.46000 17910n 0.46000 17910n 0.42750 18010n 0.42750
-+ 18010n 0.42550 18110n 0.42550 18110n 0.42350 18210n 0.42350
-+ 18210n 0.42150 18310n 0.42150 18310n 0.41950 18410n 0.41950
-+ 18410n 0.41750 18510n 0.41750 18510n 0.41550 18610n 0.41550
-+ 18610n 0.41350 18710n 0.41350 18710n 0.41150 18810n 0.41150
-+ 18810n 0.40950 18910n 0.40950 18910n 0.40750 19010n 0.40750
-+ 19010n 0.40550 19110n 0.40550 19110n 0.40350 19210n 0.40350
-+ 19210n 0.40150 19310n 0.40150 19310n 0.39950 19410n 0.39950
-+ 19410n 0.39750 19510n 0.39750 19510n 0.35000)
++ 0n 0.85000 110n 0.85000 110.2n 0.78625 210n 0.78625
++ 210.2n 0.78225 310n 0.78225 310.2n 0.77825 410n 0.77825
++ 410.2n 0.77425 510n 0.77425 510.2n 0.77025 610n 0.77025
++ 610.2n 0.76625 710n 0.76625 710.2n 0.76225 810n 0.76225
++ 810.2n 0.75825 910n 0.75825 910.2n 0.75425 1010n 0.75425
++ 1010.2n 0.75025 1110n 0.75025 1110.2n 0.74625 1210n 0.74625
++ 1210.2n 0.74225 1310n 0.74225 1310.2n 0.73825 1410n 0.73825
++ 1410.2n 0.73425 1510n 0.73425 1510.2n 0.73025 1610n 0.73025
++ 1610.2n 0.72625 1710n 0.72625 1710.2n 0.72375 1810n 0.72375
++ 1810.2n 0.71975 1910n 0.71975 1910.2n 0.71575 2010n 0.71575
++ 2010.2n 0.71175 2110n 0.71175 2110.2n 0.70775 2210n 0.70775
++ 2210.2n 0.70375 2310n 0.70375 2310.2n 0.69975 2410n 0.69975
++ 2410.2n 0.69575 2510n 0.69575 2510.2n 0.69175 2610n 0.69175
++ 2610.2n 0.68775 2710n 0.68775 2710.2n 0.68375 2810n 0.68375
++ 2810.2n 0.67975 2910n 0.67975 2910.2n 0.67575 3010n 0.67575
++ 3010.2n 0.67175 3110n 0.67175 3110.2n 0.66775 3210n 0.66775
++ 3210.2n 0.66375 3310n 0.66375 3310.2n 0.66125 3410n 0.66125
++ 3410.2n 0.65725 3510n 0.65725 3510.2n 0.65325 3610n 0.65325
++ 3610.2n 0.64925 3710n 0.64925 3710.2n 0.64525 3810n 0.64525
++ 3810.2n 0.64125 3910n 0.64125 3910.2n 0.63725 4010n 0.63725
++ 4010.2n 0.63325 4110n 0.63325 4110.2n 0.62925 4210n 0.62925
++ 4210.2n 0.62525 4310n 0.62525 4310.2n 0.62125 4410n 0.62125
++ 4410.2n 0.61725 4510n 0.61725 4510.2n 0.61325 4610n 0.61325
++ 4610.2n 0.60925 4710n 0.60925 4710.2n 0.60525 4810n 0.60525
++ 4810.2n 0.60125 4910n 0.60125 4910.2n 0.59875 5010n 0.59875
++ 5010.2n 0.59475 5110n 0.59475 5110.2n 0.59075 5210n 0.59075
++ 5210.2n 0.58675 5310n 0.58675 5310.2n 0.58275 5410n 0.58275
++ 5410.2n 0.57875 5510n 0.57875 5510.2n 0.57475 5610n 0.57475
++ 5610.2n 0.57075 5710n 0.57075 5710.2n 0.56675 5810n 0.56675
++ 5810.2n 0.56275 5910n 0.56275 5910.2n 0.55875 6010n 0.55875
++ 6010.2n 0.55475 6110n 0.55475 6110.2n 0.55075 6210n 0.55075
++ 6210.2n 0.54675 6310n 0.54675 6310.2n 0.54275 6410n 0.54275
++ 6410.2n 0.53875 6510n 0.53875 6510.2n 0.53625 6610n 0.53625
++ 6610.2n 0.53225 6710n 0.53225 6710.2n 0.52825 6810n 0.52825
++ 6810.2n 0.52425 6910n 0.52425 6910.2n 0.52025 7010n 0.52025
++ 7010.2n 0.51625 7110n 0.51625 7110.2n 0.51225 7210n 0.51225
++ 7210.2n 0.50825 7310n 0.50825 7310.2n 0.50425 7410n 0.50425
++ 7410.2n 0.50025 7510n 0.50025 7510.2n 0.49625 7610n 0.49625
++ 7610.2n 0.49225 7710n 0.49225 7710.2n 0.48825 7810n 0.48825
++ 7810.2n 0.48425 7910n 0.48425 7910.2n 0.48025 8010n 0.48025
++ 8010.2n 0.47625 8110n 0.47625 8110.2n 0.47375 8210n 0.47375
++ 8210.2n 0.46975 8310n 0.46975 8310.2n 0.46575 8410n 0.46575
++ 8410.2n 0.46175 8510n 0.46175 8510.2n 0.45775 8610n 0.45775
++ 8610.2n 0.45375 8710n 0.45375 8710.2n 0.44975 8810n 0.44975
++ 8810.2n 0.44575 8910n 0.44575 8910.2n 0.44175 9010n 0.44175
++ 9010.2n 0.43775 9110n 0.43775 9110.2n 0.43375 9210n 0.43375
++ 9210.2n 0.42975 9310n 0.42975 9310.2n 0.42575 9410n 0.42575
++ 9410.2n 0.42175 9510n 0.42175 9510.2n 0.41775 9610n 0.41775
++ 9610.2n 0.41375 9710n 0.41375 9710.2n 0.35000 9810n 0.35000
++ 9810.2n 0.85000 9910n 0.85000 9910.2n 0.75500 10010n 0.75500
++ 10010n 0.75100 10110n 0.75100 10110n 0.74700 10210n 0.74700
++ 10210n 0.74300 10310n 0.74300 10310n 0.73900 10410n 0.73900
++ 10410n 0.73500 10510n 0.73500 10510n 0.73100 10610n 0.73100
++ 10610n 0.72700 10710n 0.72700 10710n 0.72300 10810n 0.72300
++ 10810n 0.71900 10910n 0.71900 10910n 0.71500 11010n 0.71500
++ 11010n 0.71100 11110n 0.71100 11110n 0.70700 11210n 0.70700
++ 11210n 0.70300 11310n 0.70300 11310n 0.69900 11410n 0.69900
++ 11410n 0.69500 11510n 0.69500 11510n 0.69250 11610n 0.69250
++ 11610n 0.68850 11710n 0.68850 11710n 0.68450 11810n 0.68450
++ 11810n 0.68050 11910n 0.68050 11910n 0.67650 12010n 0.67650
++ 12010n 0.67250 12110n 0.67250 12110n 0.66850 12210n 0.66850
++ 12210n 0.66450 12310n 0.66450 12310n 0.66050 12410n 0.66050
++ 12410n 0.65650 12510n 0.65650 12510n 0.65250 12610n 0.65250
++ 12610n 0.64850 12710n 0.64850 12710n 0.64450 12810n 0.64450
++ 12810n 0.64050 12910n 0.64050 12910n 0.63650 13010n 0.63650
++ 13010n 0.63250 13110n 0.63250 13110n 0.63000 13210n 0.63000
++ 13210n 0.62600 13310n 0.62600 13310n 0.62200 13410n 0.62200
++ 13410n 0.61800 13510n 0.61800 13510n 0.61400 13610n 0.61400
++ 13610n 0.61000 13710n 0.61000 13710n 0.60600 13810n 0.60600
++ 13810n 0.60200 13910n 0.60200 13910n 0.59800 14010n 0.59800
++ 14010n 0.59400 14110n 0.59400 14110n 0.59000 14210n 0.59000
++ 14210n 0.58600 14310n 0.58600 14310n 0.58200 14410n 0.58200
++ 14410n 0.57800 14510n 0.57800 14510n 0.57400 14610n 0.57400
++ 14610n 0.57000 14710n 0.57000 14710n 0.56750 14810n 0.56750
++ 14810n 0.56350 14910n 0.56350 14910n 0.55950 15010n 0.55950
++ 15010n 0.55550 15110n 0.55550 15110n 0.55150 15210n 0.55150
++ 15210n 0.54750 15310n 0.54750 15310n 0.54350 15410n 0.54350
++ 15410n 0.53950 15510n 0.53950 15510n 0.53550 15610n 0.53550
++ 15610n 0.53150 15710n 0.53150 15710n 0.52750 15810n 0.52750
++ 15810n 0.52350 15910n 0.52350 15910n 0.51950 16010n 0.51950
++ 16010n 0.51550 16110n 0.51550 16110n 0.51150 16210n 0.51150
++ 16210n 0.50750 16310n 0.50750 16310n 0.50500 16410n 0.50500
++ 16410n 0.50100 16510n 0.50100 16510n 0.49700 16610n 0.49700
++ 16610n 0.49300 16710n 0.49300 16710n 0.48900 16810n 0.48900
++ 16810n 0.48500 16910n 0.48500 16910n 0.48100 17010n 0.48100
++ 17010n 0.47700 17110n 0.47700 17110n 0.47300 17210n 0.47300
++ 17210n 0.46900 17310n 0.46900 17310n 0.46500 17410n 0.46500
++ 17410n 0.46100 17510n 0.46100 17510n 0.45700 17610n 0.45700
++ 17610n 0.45300 17710n 0.45300 17710n 0.44900 17810n 0.44900
++ 17810n 0.44500 17910n 0.44500 17910n 0.44250 18010n 0.44250
++ 18010n 0.43850 18110n 0.43850 18110n 0.43450 18210n 0.43450
++ 18210n 0.43050 18310n 0.43050 18310n 0.42650 18410n 0.42650
++ 18410n 0.42250 18510n 0.42250 18510n 0.41850 18610n 0.41850
++ 18610n 0.41450 18710n 0.41450 18710n 0.41050 18810n 0.41050
++ 18810n 0.40650 18910n 0.40650 18910n 0.40250 19010n 0.40250
++ 19010n 0.39850 19110n 0.39850 19110n 0.39450 19210n 0.39450
++ 19210n 0.39050 19310n 0.39050 19310n 0.38650 19410n 0.38650
++ 19410n 0.38250 19510n 0.38250 19510n 0.35000)
 Rinp inps inp 50
 Rinn inns inn 50
 
@@ -288,7 +288,7 @@ foreach mname plain shifted
     if first < 1
       let ok = 0
     end
-    let threshold_mv = 1000*((2*k - 5 + m)*62.5m - 0.03 + (first - 0.5)*0.004)
+    let threshold_mv = 1000*((2*k - 5 + m)*62.5m - 0.06 + (first - 0.5)*0.008)
     set label = "{$mname}_$&number"
     echo "{$label}_mv = $&threshold_mv"
     let k = k + 1

@@ -52,3 +52,12 @@ of about 12 ns. At the next strobe they were still about 8 mV high, and most thr
 more than 8 mV. The comparator now resets itself about 3 ns after the strobe (`en` is clk gated by
 clk delayed through six slow inverters), while the set-reset latch holds q through the rest of p2.
 The charge comes back before the ladder has moved much, and the taps then have 95 ns to settle.
+In a short tt run the taps were within 0.2 mV of their ideal values before each strobe.
+
+## Thresholds moved by the kickback during the decision
+
+Even with settled taps, every threshold but the zero one in the shifted mode stayed more than 30 mV
+from its ideal value at tt. While a comparator decides, its reference gates draw their channel charge
+through the refmux gates from 75 fF tap capacitors, and a tap dipped by up to 270 mV. The inputs,
+held by 50 ohm and 700 fF, dip by 10 to 65 mV at the same time. We now put about 400 fF of MIM on
+each refmux output, so that the reference gates dip about as much as the inputs.
