@@ -15,7 +15,7 @@ xcmp1 inp inn refp1 refn1 strobe d1 d1b vdd vss comparator
 xmux2 t5 t6 t11 t10 mode_q mode_qb refp2 refn2 vdd vss refmux
 xcmp2 inp inn refp2 refn2 strobe d2 d2b vdd vss comparator
 
-* threshold -62.5 mV plain, +0.0 mV shifted
+* threshold -62.5 mV plain, 0 mV shifted
 xmux3 t7 t8 t9 t8 mode_q mode_qb refp3 refn3 vdd vss refmux
 xcmp3 inp inn refp3 refn3 strobe d3 d3b vdd vss comparator
 

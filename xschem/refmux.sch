@@ -15,7 +15,7 @@ C {opin.sym} -300 -80 0 0 {name=p7 lab=refp}
 C {opin.sym} -300 -60 0 0 {name=p8 lab=refn}
 C {iopin.sym} -300 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 -20 0 0 {name=p10 lab=vss}
-T {gates 4/0.13 um N and 4/0.13 um P: below 0.8 V both are in weak inversion at ss, 0 C, 1.14 V, so they are wide enough to settle 100 fF in one p1} 0 -200 0 0 0.3 0.3 {}
+T {gates 4/0.13 um N and 4/0.13 um P: below 0.8 V both are in weak inversion at ss, 0 C, 1.14 V, so they are made wide enough to settle the 400 fF below within one p1} 0 -200 0 0 0.3 0.3 {}
 T {plain pair, on while mode_q is low} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 20 -90 2 0 {name=l1 lab=tpp}

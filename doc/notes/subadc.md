@@ -17,3 +17,13 @@ than 30 mV and in the other direction for some comparators. More reference capac
 thresholds closer, but it also slows the ladder's recovery from the common kick of all comparators,
 which already leaves about 1.8 mV on the taps at the next strobe. The lasting fix is a front end
 that draws less gate charge from the references, which changes the comparator's architecture.
+
+The slow corner (ss, 1.14 V, 0 C) gives nearly the same thresholds (plain 264.5, 147.5 and 46.5 mV
+in magnitude, shifted -202, -93, 0, 93, 202 and 327 mV), so the error comes from the charge balance
+and not from the weak transmission gates.
+
+## Reference settling after a mode change
+
+The transmission gates pass 0.4 to 0.8 V with little overdrive at ss, 0 C, 1.14 V. Even so, with
+the 400 fF on each output, every refp and refn was within 0.14 mV of its new tap at the first
+strobe after a mode change (0.03 mV at tt), about 49 ns after the mode bits moved.
