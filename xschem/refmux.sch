@@ -15,7 +15,7 @@ C {opin.sym} -300 -80 0 0 {name=p7 lab=refp}
 C {opin.sym} -300 -60 0 0 {name=p8 lab=refn}
 C {iopin.sym} -300 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 -20 0 0 {name=p10 lab=vss}
-T {gates 4/0.13 um N and 4/0.13 um P: below 0.8 V both are in weak inversion at ss, 0 C, 1.14 V, so they are wide enough to settle 100 fF in one p1} 0 -200 0 0 0.3 0.3 {}
+T {gates 4/0.13 um N and 4/0.13 um P: below 0.8 V both are in weak inversion at ss, 0 C, 1.14 V, so they are made wide enough to settle the 400 fF below within one p1} 0 -200 0 0 0.3 0.3 {}
 T {plain pair, on while mode_q is low} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 20 -90 2 0 {name=l1 lab=tpp}
@@ -58,10 +58,10 @@ C {lab_pin.sym} 620 130 2 0 {name=l29 lab=refn}
 C {lab_pin.sym} 580 160 0 0 {name=l30 lab=mode_qb}
 C {lab_pin.sym} 620 190 2 0 {name=l31 lab=tns}
 C {lab_pin.sym} 620 160 2 0 {name=l32 lab=vdd}
-T {wiring to the comparator, about 10 fF each} 800 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=CWP model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+T {reference capacitors 16.3 um square, about 401 fF each: they take the kickback of the comparator, so that refp and refn dip about as much as the inputs do while it decides} 800 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=CWP model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -90 0 0 {name=l33 lab=refp}
 C {lab_pin.sym} 800 -30 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 -60 0 0 {name=CWN model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -60 0 0 {name=CWN model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -90 0 0 {name=l35 lab=refn}
 C {lab_pin.sym} 900 -30 0 0 {name=l36 lab=vss}
