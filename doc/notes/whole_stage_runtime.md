@@ -1,0 +1,15 @@
+# Whole-stage run time
+
+The first `full` run at tt took 17 minutes on one core, against the 10 minutes we planned. With
+rusage on a 500 ns slice, the operating point took 27 s and each transient iteration about 18 ms,
+almost all of it in the PSP model evaluation of about 1600 transistors. Nearly 2000 time points
+per microsecond were taken at 4.7 Newton iterations each, driven by the comparator and logic edges.
+
+What we changed: the tran step that also capped the time step went from 0.1 ns to 1 ns
+(the residue is read 40 ns into p2, long after the edges), reltol is 1e-3 in this bench alone
+(0.5 mV on the residue, a tenth of a backend LSB), the next stage's phases come from bench
+sources rather than a second phase generator, and the CMFB's p2 switch is the last finger of the
+flip-around switch rather than a bootstrap cell of its own.
+
+What we did not change yet: the comparators hold about a third of the transistors (47 each), and
+the standard-cell decode of `mdacswitch` another fifth.
