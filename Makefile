@@ -1,12 +1,15 @@
 # haysplit build and checks
 
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias phasegen bootstrap ota cmfb capdac mdacswitch comparator ladder refmux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/haysplit.toml
 CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+# the measurements run in the project's own Python, which .ci/setup installs
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 .PHONY: all netlists test full bench signoff pending clean
 
@@ -22,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
 
 test:
-	$(PYTHON) -m pytest -q tests
+	python3 -m pytest -q tests
 
 # the whole stage at one corner, printing its figures
 full: netlists
@@ -32,7 +35,7 @@ bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: netlists
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
 	@cat signoff/pending

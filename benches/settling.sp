@@ -59,9 +59,9 @@ xcln cln 0 cap_cmim w=14.09u l=14.09u
 xclp2 clp 0 cap_cmim w=4.4u l=4.4u
 xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 
-* 1 Tohm on every node gives the switched-capacitor nodes a DC path for the operating point,
+* 10 Gohm on every node gives the switched-capacitor nodes a DC path for the operating point,
 * and the CMFB sense node starts near its settled level rather than wherever that path leaves it
-.options rshunt=1e12 reltol=1e-4
+.options rshunt=1e10 reltol=1e-4
 .ic v(xhalf.xmdac.sense)=0.39
 
 .control

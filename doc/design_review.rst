@@ -97,3 +97,44 @@ First review
      - Budget 650 conversions, 1350 with offsets; production sine of -1 to
        0 dBFS.
      - Not built yet (model and trim engine).
+
+Second review
+-------------
+
+A second reading of the plan and the specification brought three more cases. Each held for
+the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At the outer shifted threshold (references at 0.7875 and 0.4125 V) only the high input
+       and reference devices conduct, so their mismatch refers to the input as
+       2*sqrt(2)*Avt/sqrt(WL), about 40% more than at zero. A bench run at zero would pass a
+       comparator that misses 4 mV at the outer thresholds.
+     - major
+     - One shared tail. The locked offset row is measured at the outer shifted threshold, and a
+       row of our own holds the zero threshold to the same limit.
+     - ``comparator_offset`` (outer threshold) and ``comparator_offset_zero``, 40 samples each.
+   * - S2
+     - The OTA's offset is not cancelled and reaches the residue about five times larger. An
+       offset that lowers the plain half's residue moves the split of the top cell above the
+       peak of a -1 dBFS sine, so its upper sub-cell never fills and the trim ends in
+       trim_error.
+     - major
+     - The top cell is split near 410 mV at the input, and the model's trim run carries
+       three-sigma OTA offsets of both signs (see Trim engine and model, Splitting the top cell).
+     - Not built yet: the trim engine and the model are open items.
+   * - S3
+     - A production sine at 1.000 MHz, locked to the 10 MHz clock, repeats ten sample voltages,
+       so at most ten of the 26 sub-cells fill and every trim ends in trim_error.
+     - major
+     - The production sine is locked to clk at 409/4096 of its frequency (see Trim engine and
+       model, Production sine).
+     - Not built yet: the trim engine and the model are open items.

@@ -9,7 +9,9 @@ CMFB sense node and the next stage's load capacitors hang on capacitors and swit
 alone, with no DC path. Newton's method sent such a node far off, and a device model returned
 NaN from there.
 
-We now start both transient benches in p1 (the clock starts high), give every node 1 Tohm to
-ground with `rshunt=1e12`, and reset the next stage's load capacitors to vcm in p1 through
-a bootstrapped switch, as its own amplify phase would. A 1 Tohm path on a 100 fF node has a
-time constant of 0.1 s, so it does not touch the microsecond runs.
+We now start both transient benches in p1 (the clock starts high), give every node a path to
+ground with `rshunt`, and reset the next stage's load capacitors to vcm in p1 through a
+bootstrapped switch, as its own amplify phase would. With 1 Tohm the operating point was found
+at tt and ff but not at ss, 0 C, in either bench. With 10 Gohm source stepping finds it at ss
+too. A 10 Gohm path on the 700 fF summing node has a time constant of 7 ms and moves it by
+about 4 uV over one amplify phase, so it does not touch the figures.

@@ -1,0 +1,89 @@
+# haysplit datasheet
+
+haysplit is the first stage of a 10-bit, 10 MS/s pipeline ADC in IHP SG13G2, split into two
+identical halves that sample the same input. Each half is a 2.5-bit stage: six comparators
+decide a thermometer code, and a flip-around MDAC with a gain of 4 subtracts the matching
+reference and passes the residue on. A mode pin per half selects the plain residue or one
+shifted by half a segment, so that with the halves in opposite modes each half's thresholds
+fall inside the other's linear segments. The trim engine that turns the difference of the two
+halves' codes into per-segment coefficients is not built yet (see Trim engine and model).
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.14 to 1.26 V, sg13_lv devices |
+| temperature | 0 to 70 C |
+| clock | 10 MHz, 50% duty, 200 ps edges |
+| input | 1 Vpp differential full scale, 0.6 V common mode, through 50 ohm |
+| references | VREFP 0.85 V, VREFN 0.35 V, VCM 0.6 V, each through 10 ohm |
+| residue | +-0.5 V differential, linear to +-0.6 V, 0.6 V common mode |
+| load per residue side | next stage's sampling switch and 330 fF |
+
+## Ports
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| vinp, vinn | in | analog input |
+| vrefp, vrefn, vcm | in | references and common mode |
+| clk | in | conversion clock, high for sampling |
+| mode_a, mode_b | in | 0 plain, 1 shifted; registered at the start of each sampling phase |
+| resp_a, resn_a, resp_b, resn_b | out | residues, valid 40 ns into the amplify phase |
+| code_a0..code_a5, code_b0..code_b5 | out | thermometer codes, bit i high when the input is above threshold i+1, valid from 2 ns after sampling through the amplify phase |
+| mode_q_a, mode_q_b | out | the mode each code was converted in |
+
+The trim engine's pins (rst_n, trim_start, be_a, be_b, offset_a, offset_b, slope, trim_done,
+trim_error) come with the engine.
+
+## Codes and residue
+
+With thermometer count n (0 to 6) the DAC code c is n - 3 in the plain mode, and -3 for n = 0
+or n - 2.5 otherwise in the shifted mode. The residue is 4 vin - c Vref with Vref = VREFP - VREFN.
+A half's word is D = 128 c + B, where B is the backend's word for the residue in steps of
+Vref/128, so D counts 1024 steps over Vref of input.
+
+| threshold | plain (mV) | shifted (mV) |
+|---|---|---|
+| comparator 1 | -312.5 | -250 |
+| comparator 2 | -187.5 | -125 |
+| comparator 3 | -62.5 | 0 |
+| comparator 4 | 62.5 | 125 |
+| comparator 5 | 187.5 | 250 |
+| comparator 6 | 312.5 | 375 |
+
+## Timing
+
+| phase | from clk | width |
+|---|---|---|
+| p1, sampling | rises about 1 ns after clk rises | about 49 ns |
+| p1e | falls 0.5 ns ahead of p1; the sampling instant | |
+| p2, amplify | rises about 1 ns after p1 falls | about 48 ns |
+
+The top plates open on p1e and the bottom plates on p1. The comparators strobe when p1e falls
+and hold their decisions through p2. In p1 the OTA's outputs and its first-stage outputs are
+shorted, so each amplify phase starts from zero.
+
+## Blocks
+
+| cell | contents |
+|---|---|
+| phasegen | clock buffer and cross-coupled non-overlapping generator from kit standard cells |
+| bias | constant-gm reference with start-up, 20 uA to each OTA, vcmi, vcmref and vcasc |
+| bootstrap | clock-bootstrapped gate drive with eight NMOS fingers sharing the boosted gate |
+| ota | telescopic-cascode first stage, Miller-compensated common-source second stage |
+| cmfb | switched-capacitor common-mode feedback, refreshed in p1 |
+| capdac | cap_cmim half units of 75 fF and quarter units of 37.5 fF, Cf = Cu = 150 fF |
+| mdacswitch | reference switches, their decode and the mode register |
+| comparator | four-input StrongARM with one shared tail and a set-reset latch |
+| ladder | 16 rppd segments from VREFP to VREFN with tap and reference decoupling |
+| refmux | transmission gates that pick a comparator's tap pair by mode |
+
+The SPICE levels above the cells are `mdac` (capdac, bootstraps, mdacswitch, ota, cmfb),
+`subadc` (ladder, six refmux, six comparators), `half` and the top cell `haysplit`. Each
+mid-rail switch (input, top plate, flip-around, the two shorts and the CMFB's vcm switch) is a
+bootstrap cell, because a transmission gate between 0.4 and 0.8 V has no overdrive at ss, 0 C,
+1.14 V. The reference switches are plain PMOS to VREFP and plain NMOS to VREFN. The DAC has no
+VCM state: a unit at zero has one half unit on each reference.
+
+Measured figures, with the runs that made them, are in the README's table of results.
