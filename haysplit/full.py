@@ -69,14 +69,8 @@ def main(argv=None):
     parser.add_argument("--settle-ns", type=float, default=40.0, help="residue instant after p2 rises")
     parser.add_argument("--skip", type=int, default=2, help="conversions left out at the start")
     options = parser.parse_args(argv)
-    try:
-        figures = measure(waveform.read(options.data), options.settle_ns * 1e-9, options.skip)
-    except (waveform.WaveformError, codes.CodeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waveform.report(lambda: measure(waveform.read(options.data), options.settle_ns * 1e-9, options.skip),
+                           (waveform.WaveformError, codes.CodeError))
 
 
 if __name__ == "__main__":

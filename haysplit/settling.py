@@ -48,14 +48,8 @@ def main(argv=None):
     parser.add_argument("--vcm", type=float, default=0.6)
     parser.add_argument("--skip", type=int, default=1, help="amplify phases left out at the start")
     options = parser.parse_args(argv)
-    try:
-        figures = measure(waveform.read(options.data), options.settle_ns * 1e-9, options.final_ns * 1e-9, options.vcm, options.skip)
-    except waveform.WaveformError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waveform.report(lambda: measure(waveform.read(options.data), options.settle_ns * 1e-9, options.final_ns * 1e-9,
+                                           options.vcm, options.skip))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Waveforms written by ngspice's wrdata, and their edges."""
 
+import sys
+
 import numpy as np
 
 
@@ -58,3 +60,15 @@ def crossings(time, values, level, rising):
         steps = np.nonzero(above[:-1] & ~above[1:])[0]
     first, second = values[steps], values[steps + 1]
     return time[steps] + (level - first) / (second - first) * (time[steps + 1] - time[steps])
+
+
+def report(compute, errors=(WaveformError,)):
+    """Print a measurement's figures as name = value, or its error; the exit status."""
+    try:
+        figures = compute()
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

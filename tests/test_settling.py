@@ -51,3 +51,8 @@ def test_garbled_file(tmp_path):
     path.write_text("time p2 res\n0 0\n1e-9 0 0\n")
     with pytest.raises(waveform.WaveformError, match="cut"):
         waveform.read(path)
+
+
+def test_main_reports_errors(tmp_path, capsys):
+    assert settling.main([str(tmp_path / "absent.dat")]) == 1
+    assert "can't read" in capsys.readouterr().err
