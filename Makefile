@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 # the measurements run in the project's own Python, which .ci/setup installs
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all netlists test full bench signoff pending clean
+.PHONY: all netlists test full bench signoff plots pending clean
 
 all: netlists
 
@@ -36,6 +36,12 @@ bench: netlists
 
 signoff: netlists
 	signoff run $(CONFIG) -j $(JOBS)
+
+# datasheet plots from the last whole sign-off run
+plots:
+	python3 -m pip install -q -e '.[plot]'
+	python3 -m haysplit.plots --full build/signoff/haysplit/spec/full/tt/full.dat \
+		--settling build/signoff/haysplit/spec/settling/tt_temp_0/settling.dat --out doc
 
 pending:
 	@cat signoff/pending
