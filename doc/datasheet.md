@@ -86,4 +86,4 @@ bootstrap cell, because a transmission gate between 0.4 and 0.8 V has no overdri
 1.14 V. The reference switches are plain PMOS to VREFP and plain NMOS to VREFN. The DAC has no
 VCM state: a unit at zero has one half unit on each reference.
 
-Measured figures, with the runs that made them, are in the README's table of results.
+Measured figures, with the runs that made them, are in the Results table of the haysplit overview.

@@ -38,15 +38,8 @@ The two switches at `sr` pass about 0.3 to 0.45 V and are plain NMOS with half-s
 | bias | vcmi | out | 0.55 to 0.64 V over the corners |
 | bias | vcmref, vcasc | out | to both CMFB cells |
 
-## Results on the schematic
+## Results
 
-| figure | tt | ss | ff | bench |
-|---|---|---|---|---|
-| lowest open-loop gain, 0 C / 70 C | 71.2 / 66.2 dB | 69.9 / 65.6 dB | 71.7 / 63.3 dB | ota_gain |
-| phase margin, loop crossover | 85 deg, 70 MHz | 86 deg, 59 MHz | 83.5 deg, 81 MHz | loop |
-| input noise of both halves, 70 C | 134 uV | 132 uV | 137 uV | noise |
-| start-up delay, 0 C and 70 C | 0 us | 0 us | 0 us | startup |
-| output common mode 40 ns into p2 | +1.9 mV | +0.3 mV | +6.1 mV | cmfb_switched |
-| error 40 ns after a 0.5 V step | 0.002 mV | 0.046 mV | 0.002 mV | step |
-
-The ss column of `step` and `cmfb_switched` is at 0 C and the ff column at 70 C. The start-up delay is zero because the currents are within 2% before the supply reaches 95% of its final value.
+The figures of these cells are those of the `ota_gain`, `loop`, `noise`, `startup` and
+`settling` rows in the Results table of the haysplit overview, all from the schematic. The start-up delay
+reads zero because the currents are within 2% before the supply reaches 95% of its final value.
