@@ -10,11 +10,18 @@ Vss vss 0 0
 Vclk clks 0 PULSE(0 {vdd} 4n 200p 200p 2.8n 10n)
 Rclk clks clk 50
 
-* references through 10 ohm
+* references through 10 ohm and a refmux, as in the sub-ADC
 Vrefp refps 0 DC 0.7875
 Vrefn refns 0 DC 0.4125
-Rrefp refps refp 10
-Rrefn refns refn 10
+Rrefp refps taprefp 10
+Rrefn refns taprefn 10
+Ctaprefp taprefp 0 75f
+Ctaprefn taprefn 0 75f
+Vmode modes 0 0
+Vmodeb modebs 0 {vdd}
+Rmode modes mode_q 50
+Rmodeb modebs mode_qb 50
+Xmux taprefp taprefp taprefn taprefn mode_q mode_qb refp refn vdd vss refmux
 
 * input: common mode, differential step under test, and a kick that clears q at the first strobe
 Vcmp cmp 0 0.6

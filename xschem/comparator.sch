@@ -15,10 +15,10 @@ C {opin.sym} -300 -180 0 0 {name=p7 lab=qb}
 C {iopin.sym} -300 -160 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 -140 0 0 {name=p9 lab=vss}
 T {input pairs 24/1.25 um, 30 um2 each: 2*sqrt(2)*Avt/sqrt(WL) = 2.0 mV at the outer threshold, where the low pair is nearly off; L over 1 um keeps the fixed dL term small} 0 -300 0 0 0.3 0.3 {}
-T {each input its own instance, so that mismatch draws are independent. About 50 fF on each input in reset} 0 -280 0 0 0.3 0.3 {}
+T {each input its own instance, so that mismatch draws are independent. The signal gates sit behind the input network on the right} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=M1 l=1.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 C {lab_pin.sym} 20 -210 2 0 {name=l1 lab=x}
-C {lab_pin.sym} -20 -180 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} -20 -180 0 0 {name=l2 lab=gatep}
 C {lab_pin.sym} 20 -150 2 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -180 2 0 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -180 0 0 {name=M2 l=1.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.36p ad=4.56p ps=38.12u pd=25.52u}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 420 -150 2 0 {name=l11 lab=tail}
 C {lab_pin.sym} 420 -180 2 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M4 l=1.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 C {lab_pin.sym} 620 -210 2 0 {name=l13 lab=y}
-C {lab_pin.sym} 580 -180 0 0 {name=l14 lab=inn}
+C {lab_pin.sym} 580 -180 0 0 {name=l14 lab=gaten}
 C {lab_pin.sym} 620 -150 2 0 {name=l15 lab=tail}
 C {lab_pin.sym} 620 -180 2 0 {name=l16 lab=vss}
 T {shared tail 3/0.13 um: limits the current, so little channel charge kicks back onto the gates, and still decides in 1.7 ns at ss} 800 -260 0 0 0.3 0.3 {}
@@ -269,3 +269,30 @@ C {lab_pin.sym} 1820 950 2 0 {name=l189 lab=en}
 C {lab_pin.sym} 1780 980 0 0 {name=l190 lab=late}
 C {lab_pin.sym} 1820 1010 2 0 {name=l191 lab=vss}
 C {lab_pin.sym} 1820 980 2 0 {name=l192 lab=vss}
+T {input network: the same 4/0.13 um transmission gates and 401 fF as a refmux output, always on. At a threshold each signal gate and the reference gate on the other side sit at the same voltage behind the same network, so they dip alike while the comparator decides} 1000 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -180 0 0 {name=M49 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1020 -210 2 0 {name=l193 lab=inp}
+C {lab_pin.sym} 980 -180 0 0 {name=l194 lab=vdd}
+C {lab_pin.sym} 1020 -150 2 0 {name=l195 lab=gatep}
+C {lab_pin.sym} 1020 -180 2 0 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -180 0 0 {name=M50 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1220 -210 2 0 {name=l197 lab=gatep}
+C {lab_pin.sym} 1180 -180 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 1220 -150 2 0 {name=l199 lab=inp}
+C {lab_pin.sym} 1220 -180 2 0 {name=l200 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -180 0 0 {name=M51 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1420 -210 2 0 {name=l201 lab=inn}
+C {lab_pin.sym} 1380 -180 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 1420 -150 2 0 {name=l203 lab=gaten}
+C {lab_pin.sym} 1420 -180 2 0 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -180 0 0 {name=M52 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1620 -210 2 0 {name=l205 lab=gaten}
+C {lab_pin.sym} 1580 -180 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 1620 -150 2 0 {name=l207 lab=inn}
+C {lab_pin.sym} 1620 -180 2 0 {name=l208 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1800 -180 0 0 {name=CIP model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -210 0 0 {name=l209 lab=gatep}
+C {lab_pin.sym} 1800 -150 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 -180 0 0 {name=CIN model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -210 0 0 {name=l211 lab=gaten}
+C {lab_pin.sym} 1900 -150 0 0 {name=l212 lab=vss}

@@ -58,7 +58,7 @@ C {lab_pin.sym} 620 130 2 0 {name=l29 lab=refn}
 C {lab_pin.sym} 580 160 0 0 {name=l30 lab=mode_qb}
 C {lab_pin.sym} 620 190 2 0 {name=l31 lab=tns}
 C {lab_pin.sym} 620 160 2 0 {name=l32 lab=vdd}
-T {reference capacitors 16.3 um square, about 401 fF each: they take the kickback of the comparator, so that refp and refn dip about as much as the inputs do while it decides} 800 -160 0 0 0.3 0.3 {}
+T {reference capacitors 16.3 um square, about 401 fF each: they take the kickback of the comparator, whose signal inputs have the same gates and capacitors, so both sides dip alike while it decides} 800 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=CWP model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -90 0 0 {name=l33 lab=refp}
 C {lab_pin.sym} 800 -30 0 0 {name=l34 lab=vss}

@@ -2,7 +2,7 @@
 
 These are the failures we met while sizing the comparator, with their causes and fixes.
 All figures are from the schematic. Offsets come from `benches/comparator.sp`, whose references
-arrive through 10 ohm and whose inputs see 50 ohm and 700 fF.
+arrive through 10 ohm and a refmux, and whose inputs see 50 ohm and 700 fF.
 
 ## Offset that followed the previous decision
 
@@ -60,4 +60,24 @@ Even with settled taps, every threshold but the zero one in the shifted mode sta
 from its ideal value at tt. While a comparator decides, its reference gates draw their channel charge
 through the refmux gates from 75 fF tap capacitors, and a tap dipped by up to 270 mV. The inputs,
 held by 50 ohm and 700 fF, dip by 10 to 65 mV at the same time. We now put about 400 fF of MIM on
-each refmux output, so that the reference gates dip about as much as the inputs.
+each refmux output. That left the thresholds about 20% closer to zero than ideal, as the sub-ADC
+notes describe, because the reference gates still dipped more than the inputs.
+
+The comparator now has its own input network. Each signal input passes an always-on transmission
+gate of the same 4/0.13 um devices as the refmux and sees the same 401 fF on its gate. At a
+threshold the conducting signal gate and the conducting reference gate on the other side of the
+StrongARM sit at the same voltage behind the same network, so they draw the same charge and dip
+alike. Short sub-ADC runs that probed only the four outer thresholds moved them from about 56 mV
+inside to within 6.5 mV of ideal at tt (4 mV steps) and 3 mV at ss (6 mV steps). The gate network
+delays the input by its time constant, which the sub-ADC notes give.
+
+## Kickback cancellation devices that overshot
+
+Before the input network we tried to cancel the charge at the references instead. A dummy NMOS of
+L = 1.25 um on refp and on refn, with drain and source on `en`, holds a channel while the comparator
+resets and gives its charge back to the gate when `en` rises. With 6, 8 and 12 um dummies every outer
+threshold moved more than 18 mV outwards at tt, and with 3 um they landed at -327.5, 327.5, -253 and
+above 393 mV (ideal -312.5, 312.5, -250 and 375 mV). The dummy gives its charge back as soon as `en`
+rises, while the input devices draw theirs later as the tail falls, so the references are pushed up
+at the start of the decision. The result depends on that race and on the dummy width, and it was
+lopsided between the two ends. We dropped the dummies for the matched input network.
