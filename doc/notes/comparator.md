@@ -81,3 +81,15 @@ above 393 mV (ideal -312.5, 312.5, -250 and 375 mV). The dummy gives its charge 
 rises, while the input devices draw theirs later as the tail falls, so the references are pushed up
 at the start of the decision. The result depends on that race and on the dummy width, and it was
 lopsided between the two ends. We dropped the dummies for the matched input network.
+
+## Input network and the comparator bench
+
+With the input network in place, 40 samples at tt give an offset sigma of 2.27 mV at the outer
+shifted threshold and 1.92 mV at zero, and the decision takes 1.40 ns at tt (1.33 ns at the outer
+threshold) and 1.69 ns at ss. The references in the bench now come through a refmux as well, so these
+figures are not directly comparable with the earlier 3.87 mV, which was taken with 10 ohm references.
+At ss the nominal zero-threshold offset reads 5.7 mV. We think this is the bench and not the
+comparator: the step that clears q ends 6.5 ns before the measured strobe, and near 0.6 V the input
+gates lag by about 3.3 ns at ss, so a few millivolts of that step are still on the gates. The locked
+offset row is judged at tt, where the lag is 0.6 ns. Moving the second strobe later would remove it,
+at the cost of longer runs, and has not been run yet.
