@@ -256,6 +256,7 @@ let ladder_ua = -1e6*mean(reference[100,points - 1])
 
 * Strobe n decides 50 ns + n periods in, and is read 20 ns into the reset phase after it.
 * Each comparator must flip inside its own window, and be low at -0.5 V and high at +0.5 V.
+let threshold_error = 0
 let m = 0
 foreach mname plain shifted
   let k = 0
@@ -291,6 +292,10 @@ foreach mname plain shifted
     let threshold_mv = 1000*((2*k - 5 + m)*62.5m - 0.06 + (first - 0.5)*0.008)
     set label = "{$mname}_$&number"
     echo "{$label}_mv = $&threshold_mv"
+    let error = abs(threshold_mv - 1000*(2*k - 5 + m)*62.5m)
+    if error > threshold_error
+      let threshold_error = error
+    end
     let k = k + 1
   end
   let m = m + 1
@@ -460,7 +465,8 @@ end
 let ref_error_mv = 1000*worst
 
 if ok > 0
-  print supply_ua ladder_ua mode_settle_mv tap_error_mv ref_error_mv
+  let threshold_error_mv = threshold_error
+  print supply_ua ladder_ua mode_settle_mv tap_error_mv ref_error_mv threshold_error_mv
 else
   echo "subadc: a comparator flipped outside its window, or the ends of the range were wrong"
 end
