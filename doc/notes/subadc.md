@@ -61,3 +61,12 @@ MDAC and the other half, which counts the other half's comparators at their old 
 The transmission gates pass 0.4 to 0.8 V with little overdrive at ss, 0 C, 1.14 V. Even so, with
 the 400 fF on each output, every refp and refn was within 0.14 mV of its new tap at the first
 strobe after a mode change (0.03 mV at tt), about 49 ns after the mode bits moved.
+
+## Thresholds at the fast corner
+
+With the matched input network, the fast corner (ff, 1.26 V, 70 C) still pulls the outer
+thresholds inward: plain -288.5, -171.5, -54.5, 54.5, 171.5 and 288.5 mV, shifted -226, -109, 0,
+109, 226 and 359 mV, so the worst is 24 mV inside against the 25 mV that the lowest shifted
+threshold tolerates. The tt and ss runs stay within 8 mV. We have not found the cause yet; the
+tap error before the strobe is the same 1.6 mV as at tt, so the ladder's recovery is not it.
+The row `subadc_thresholds` holds every corner to 25 mV.
