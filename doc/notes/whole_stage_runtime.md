@@ -11,5 +11,9 @@ What we changed: the tran step that also capped the time step went from 0.1 ns t
 sources rather than a second phase generator, and the CMFB's p2 switch is the last finger of the
 flip-around switch rather than a bootstrap cell of its own.
 
-What we did not change yet: the comparators hold about a third of the transistors (47 each), and
-the standard-cell decode of `mdacswitch` another fifth.
+With these changes a tt run still took 17 to 18 minutes, and about 21 minutes once the
+comparators gained their input network, each time with other runs sharing the machine. What we
+did not change yet: the comparators hold about a third of the transistors (51 each), and the
+standard-cell decode of `mdacswitch` another fifth. Trapezoidal integration with a looser trtol
+was about 1.3 times faster on a 500 ns slice, and reltol of 2e-3 with a 2 ns step cap about 1.25
+times; neither was adopted yet.
