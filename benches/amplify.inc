@@ -39,12 +39,13 @@ Rp2 p2_src p2 50
 Vp2b p2b_src 0 0
 Rp2b p2b_src p2b 50
 
-* capacitor array and reference switches at mid code (n = 3), plain mode
+* Capacitor array and reference switches at a zero residue. Comparators 4 to 6 high and 1 to 3
+* low put every unit's halves on opposite references, and with comparator 1 low the half unit
+* does not depend on the mode register, whose state a DC solution leaves undefined.
 Xdac cfp cfn u1ap u1bp u2ap u2bp u3ap u3bp u1an u1bn u2an u2bn u3an u3bn qap qbp qan qbn topp topn 0 capdac
 Vhigh high 0 {vdd}
-Xsw high high high 0 0 0 0 p1 p1b p2 p2b vrefp vrefn u1ap u1bp u2ap u2bp u3ap u3bp
+Xsw 0 0 0 high high high 0 p1 p1b p2 p2b vrefp vrefn u1ap u1bp u2ap u2bp u3ap u3bp
 + u1an u1bn u2an u2bn u3an u3bn qap qbp qan qbn mode_q mode_qb vdd 0 mdacswitch
-.nodeset v(mode_q)=0
 
 * bootstrapped switches, open in p2
 Xinp p1 p1b vinp cfp cfp u1ap u1bp u2ap u2bp u3ap u3bp vdd 0 bootstrap
@@ -90,22 +91,22 @@ Efn hfn cfn vcmi 0 1
 Vfn hfn hhfn dc {von} ac 0
 Rfn hhfn topn 50G noisy=0
 Eu1ap h1 u1ap vcmi 0 1
-Vu1ap h1 hh1 {vrefp}
+Vu1ap h1 hh1 {vrefn}
 Ru1ap hh1 topp 100G noisy=0
 Eu1bp h2 u1bp vcmi 0 1
-Vu1bp h2 hh2 {vrefn}
+Vu1bp h2 hh2 {vrefp}
 Ru1bp hh2 topp 100G noisy=0
 Eu2ap h3 u2ap vcmi 0 1
-Vu2ap h3 hh3 {vrefp}
+Vu2ap h3 hh3 {vrefn}
 Ru2ap hh3 topp 100G noisy=0
 Eu2bp h4 u2bp vcmi 0 1
-Vu2bp h4 hh4 {vrefn}
+Vu2bp h4 hh4 {vrefp}
 Ru2bp hh4 topp 100G noisy=0
 Eu3ap h5 u3ap vcmi 0 1
-Vu3ap h5 hh5 {vrefp}
+Vu3ap h5 hh5 {vrefn}
 Ru3ap hh5 topp 100G noisy=0
 Eu3bp h6 u3bp vcmi 0 1
-Vu3bp h6 hh6 {vrefn}
+Vu3bp h6 hh6 {vrefp}
 Ru3bp hh6 topp 100G noisy=0
 Eqap h7 qap vcmi 0 1
 Vqap h7 hh7 {vrefp}
@@ -114,22 +115,22 @@ Eqbp h8 qbp vcmi 0 1
 Vqbp h8 hh8 {vrefn}
 Rqbp hh8 topp 200G noisy=0
 Eu1an h11 u1an vcmi 0 1
-Vu1an h11 hh11 {vrefn}
+Vu1an h11 hh11 {vrefp}
 Ru1an hh11 topn 100G noisy=0
 Eu1bn h12 u1bn vcmi 0 1
-Vu1bn h12 hh12 {vrefp}
+Vu1bn h12 hh12 {vrefn}
 Ru1bn hh12 topn 100G noisy=0
 Eu2an h13 u2an vcmi 0 1
-Vu2an h13 hh13 {vrefn}
+Vu2an h13 hh13 {vrefp}
 Ru2an hh13 topn 100G noisy=0
 Eu2bn h14 u2bn vcmi 0 1
-Vu2bn h14 hh14 {vrefp}
+Vu2bn h14 hh14 {vrefn}
 Ru2bn hh14 topn 100G noisy=0
 Eu3an h15 u3an vcmi 0 1
-Vu3an h15 hh15 {vrefn}
+Vu3an h15 hh15 {vrefp}
 Ru3an hh15 topn 100G noisy=0
 Eu3bn h16 u3bn vcmi 0 1
-Vu3bn h16 hh16 {vrefp}
+Vu3bn h16 hh16 {vrefn}
 Ru3bn hh16 topn 100G noisy=0
 Eqan h17 qan vcmi 0 1
 Vqan h17 hh17 {vrefn}

@@ -14,6 +14,9 @@ Vzn xn topn dc 0 ac -0.5
 Vmn xn inp_b 0
 Izn 0 xn dc 0 ac 0
 
+* the broken loop leaves the DC solver a second, railed common-mode point at ss, 0 C
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp_b)=0.58 v(inn_b)=0.58
+
 .control
 set num_threads=1
 op
