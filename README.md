@@ -22,20 +22,20 @@ not built yet.
 ## Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) and was made by
-the CI run of 2026-12-20, `signoff run signoff/haysplit.toml` on a clean clone, unless the row
-says otherwise. Rows at 0 and 70 C give the worse of the two at each corner.
+the last CI run of 2026-12-20, `bash .ci/run` (`signoff run signoff/haysplit.toml`) on a clean
+clone, unless the row says otherwise. Rows at 0 and 70 C give the worse of the two at each corner.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | function_tt: largest error of a half's word after its best-fit line | at most 4 LSB | 0.48 | | | met |
 | function: the same at every corner | at most 4 LSB | 0.48 | 0.52 | stopped at 900 ns (0.61 in an earlier run, see note) | open |
 | power while converting | at most 2.8 mW | 1.34 | (1.03) | (1.82) | met |
-| ota_gain: lowest open-loop gain over +-0.6 V, 0 and 70 C | at least 60 dB | 66.1 | 64.2 * | 63.3 | met |
-| phase_margin: amplify loop with its real load | at least 60 deg | 78.2 | 82.6 * | 80.9 | met |
+| ota_gain: lowest open-loop gain over +-0.6 V, 0 and 70 C | at least 60 dB | 66.1 | 64.2 | 63.3 | met |
+| phase_margin: amplify loop with its real load | at least 60 deg | 78.2 | 82.6 | 80.9 | met |
 | settling: residue error 40 ns into p2, 0 and 70 C | at most 0.5 mV | 0.024 | 0.051 | 0.015 | met |
 | settling_mismatch: the same on 5 mismatch samples at tt | at most 0.5 mV | 0.028 | | | met |
 | cmfb_settling: output common mode 40 ns into p2, 0 and 70 C | at most 10 mV | 5.7 | 7.3 | 6.2 | met |
-| noise: both halves, input-referred, 70 C | at most 200 uVrms | 136.5 | 153.5 * | 137.1 | met |
+| noise: both halves, input-referred, 70 C | at most 200 uVrms | 136.5 | 153.5 | 137.1 | met |
 | comparator_offset: sigma of 40 samples, outer shifted threshold | at most 4 mV | 2.27 | | | met |
 | comparator_offset_zero (own row): the same at the zero threshold | at most 4 mV | 1.9 | | | met |
 | startup: bias within 2% after the supply reaches 95%, 0 and 70 C | at most 5 us | 0 | 0 | 0 | met |
@@ -44,19 +44,18 @@ says otherwise. Rows at 0 and 70 C give the worse of the two at each corner.
 | sndr, gain_agreement, trim_time, sfdr | see limits | | | | not built (model) |
 | engine_bench, engine_reset, flow_violations, flow_slack | see limits | | | | not built (trim engine) |
 
-Figures in brackets are printed at corners where the row does not apply. A star (*) marks a
-figure from `signoff sim` on 2026-12-20 after the amplify-phase benches were changed: the CI run
-held the mode register's state undefined in their DC solution at ss, which put the residue
-250 mV off and voided the figure. Two stars mark `signoff sim subadc` runs of 2026-12-20, and
-three the sub-ADC figures recorded in the sub-ADC notes. The whole-stage run at ff stopped
-with "timestep too small" in the CI run. An earlier ff run, with 1 Tohm node shunts in place of
-today's 10 Gohm, converted with 0.61 LSB (notes, Whole-stage operating point).
+Figures in brackets are printed at corners where the row does not apply. The comparator
+figures and the startup and switch figures are from the CI run before it, on the same cells.
+Two stars mark `signoff sim subadc` runs of 2026-12-20, and three the sub-ADC figures recorded
+in the sub-ADC notes. The whole-stage run at ff stopped with "timestep too small" in the CI
+runs. An earlier ff run, with 1 Tohm node shunts in place of today's 10 Gohm, converted with
+0.61 LSB (notes, Whole-stage operating point).
 
 The whole-stage run (`full`) converts 28 conversions after four warm-up cycles, with the halves
 in both mode pairings and the mode pins changed in mid-p2. It reported an on-chip
 VREFP - VREFN of 499.1 mV at tt. The plots in `doc/` (`reconstruction.png`, each half's
 word less its best-fit line at tt, and `settling.png`, the residue after the largest steps at tt,
-0 C) are drawn by `make plots` (`haysplit/plots.py`) from the same run.
+0 C) are drawn by `make plots` (`haysplit/plots.py`) from the last CI run.
 
 
 ## Running it
