@@ -135,7 +135,7 @@ C {lab_pin.sym} 820 1080 0 0 {name=l78 lab=ibias}
 C {lab_pin.sym} 860 1110 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 860 1080 0 0 {name=l80 lab=vss}
 T {6x: 120 uA at 27 C, more when hot} 900 1040 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1080 0 0 {name=M11N l=0.5u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.01p ad=6.46p ps=53.12u pd=35.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1080 0 0 {name=M11N l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.92p ad=9.12p ps=63.64u pd=51.04u}
 C {lab_pin.sym} 1280 1050 0 0 {name=l81 lab=outn}
 C {lab_pin.sym} 1240 1080 0 0 {name=l82 lab=ibias}
 C {lab_pin.sym} 1280 1110 0 0 {name=l83 lab=vss}
