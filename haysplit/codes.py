@@ -39,7 +39,12 @@ def backend_word(residue, vref):
 
 def word(count, shifted, residue, vref):
     """D = 128 c + B, in LSBs of the input (1024 per Vref of input)."""
-    return RESIDUE_STEPS * dac_code(count, shifted) + float(backend_word(residue, vref))
+    return float(words(dac_code(count, shifted), residue, vref))
+
+
+def words(dac_codes, residues, vref):
+    """D for arrays of DAC codes and residues."""
+    return RESIDUE_STEPS * np.asarray(dac_codes, dtype=float) + backend_word(residues, vref)
 
 
 def line_error(inputs, words):

@@ -30,17 +30,32 @@ def conversions(waves, settle, skip):
     return pairs, high
 
 
-def half_words(waves, pairs, high, half, vref):
-    inputs, words, modes = [], [], []
+def half_conversions(waves, pairs, high, half):
+    """Each conversion's sampled input, DAC code, mode and unrounded residue."""
+    inputs, dac_codes, modes, residues = [], [], [], []
     for sample, read in pairs:
         bits = [waves.at(f"code_{half}{bit}", read) > high / 2 for bit in range(codes.COMPARATORS)]
         shifted = bool(waves.at(f"mode_q_{half}", read) > high / 2)
-        count = codes.thermometer_count(bits)
-        residue = waves.at(f"res_{half}", read)
         inputs.append(waves.at("vin", sample))
-        words.append(codes.word(count, shifted, residue, vref))
+        dac_codes.append(codes.dac_code(codes.thermometer_count(bits), shifted))
         modes.append(shifted)
-    return np.array(inputs), np.array(words), modes
+        residues.append(waves.at(f"res_{half}", read))
+    return np.array(inputs), np.array(dac_codes), np.array(modes), np.array(residues)
+
+
+def half_words(waves, pairs, high, half, vref):
+    inputs, dac_codes, modes, residues = half_conversions(waves, pairs, high, half)
+    return inputs, codes.words(dac_codes, residues, vref), list(modes)
+
+
+def gain_error(inputs, dac_codes, residues, vref):
+    """Residue gain against the ideal 4 vin - c Vref, less one; an offset is fitted beside it."""
+    ideal = 4 * np.asarray(inputs, dtype=float) - np.asarray(dac_codes, dtype=float) * vref
+    residues = np.asarray(residues, dtype=float)
+    if ideal.size < 3 or np.ptp(ideal) < 0.1 * vref:
+        raise codes.CodeError("a residue gain needs at least three conversions spread over the residue range")
+    gain, _ = np.polyfit(ideal, residues, 1)
+    return float(gain - 1)
 
 
 def measure(waves, settle=40e-9, skip=2):
@@ -50,16 +65,22 @@ def measure(waves, settle=40e-9, skip=2):
     if not 0.4 < vref < 0.6:
         raise waveform.WaveformError(f"on-chip reference of {vref:.4f} V is no reference")
     figures = {"conversions": len(pairs), "vref_onchip_mv": vref * 1e3}
-    errors = []
+    errors, gain_errors = [], []
     for half in HALVES:
-        inputs, words, modes = half_words(waves, pairs, high, half, vref)
+        inputs, dac_codes, modes, residues = half_conversions(waves, pairs, high, half)
         if all(modes) or not any(modes):
             raise waveform.WaveformError(f"half {half} converted in one mode only")
-        error, slope = codes.line_error(inputs, words)
+        error, slope = codes.line_error(inputs, codes.words(dac_codes, residues, vref))
         figures[f"error_{half}_lsb"] = error
         figures[f"slope_{half}_lsb_per_mv"] = slope * 1e-3
         errors.append(error)
+        for shifted, name in ((False, "plain"), (True, "shifted")):
+            chosen = modes == shifted
+            gain = 100 * gain_error(inputs[chosen], dac_codes[chosen], residues[chosen], vref)
+            figures[f"gain_error_{half}_{name}_pct"] = gain
+            gain_errors.append(abs(gain))
     figures["error_lsb"] = max(errors)
+    figures["gain_error_pct"] = max(gain_errors)
     return figures
 
 

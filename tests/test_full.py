@@ -91,3 +91,39 @@ def test_main_reports_errors(tmp_path, capsys):
     assert full.main([str(path)]) == 1
     assert "not a number" in capsys.readouterr().err
     assert full.main([str(tmp_path / "absent.dat")]) == 1
+
+
+def test_interstage_gain_known(tmp_path):
+    figures = run(tmp_path, gain_b=0.98)
+    assert abs(figures["gain_error_a_plain_pct"]) < 0.05
+    assert abs(figures["gain_error_a_shifted_pct"]) < 0.05
+    assert figures["gain_error_b_plain_pct"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["gain_error_b_shifted_pct"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["gain_error_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_interstage_gain_factor_of_two_and_sign(tmp_path):
+    assert run(tmp_path, gain_b=2.0)["gain_error_pct"] == pytest.approx(100, abs=0.1)
+    assert run(tmp_path, gain_b=-1.0)["gain_error_pct"] == pytest.approx(200, abs=0.1)
+
+
+def test_interstage_gain_offset_is_not_gain(tmp_path):
+    # 16 mV of residue offset in the shifted mode moves the words, not the gain
+    assert run(tmp_path, shift_b=0.016)["gain_error_pct"] < 0.05
+
+
+def test_worst_gain_in_either_order(tmp_path):
+    time, columns = stage(gain_b=0.99)
+    swapped = {name.replace("_a", "_x").replace("_b", "_a").replace("_x", "_b"): value for name, value in columns.items()}
+    path = tmp_path / "swapped.dat"
+    write(path, time, swapped)
+    figures = full.measure(waveform.read(path))
+    assert figures["gain_error_a_plain_pct"] == pytest.approx(-1.0, abs=0.05)
+    assert abs(figures["gain_error_b_plain_pct"]) < 0.05
+    assert figures["gain_error_pct"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_interstage_gain_needs_conversions_in_each_mode(tmp_path):
+    # two conversions in the plain mode after the first two are skipped
+    with pytest.raises(codes.CodeError, match="residue gain"):
+        run(tmp_path, mode_change=4)
