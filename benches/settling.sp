@@ -11,8 +11,8 @@ Rrefp vrefp_src vrefp 10
 Rrefn vrefn_src vrefn 10
 Rcm vcm_src vcm 10
 
-* six 10 MHz cycles for the common-mode loop to settle, then four conversions whose
-* amplify phases last 350 ns, so the residue 300 ns into p2 stands for the settled value
+* four 10 MHz cycles for the common-mode loop to settle, then four conversions whose
+* amplify phases last 250 ns, so the residue 200 ns into p2 stands for the settled value
 Vclk clk_src 0 pwl(0 {vdd}
 + 50n {vdd} 50.2n 0
 + 100n 0 100.2n {vdd}
@@ -23,26 +23,22 @@ Vclk clk_src 0 pwl(0 {vdd}
 + 350n {vdd} 350.2n 0
 + 400n 0 400.2n {vdd}
 + 450n {vdd} 450.2n 0
-+ 500n 0 500.2n {vdd}
-+ 550n {vdd} 550.2n 0
-+ 600n 0 600.2n {vdd}
-+ 650n {vdd} 650.2n 0
++ 700n 0 700.2n {vdd}
++ 750n {vdd} 750.2n 0
 + 1000n 0 1000.2n {vdd}
 + 1050n {vdd} 1050.2n 0
-+ 1400n 0 1400.2n {vdd}
-+ 1450n {vdd} 1450.2n 0
-+ 1800n 0 1800.2n {vdd}
-+ 1850n {vdd} 1850.2n 0
-+ 2200n 0 2200.2n {vdd}
++ 1300n 0 1300.2n {vdd}
++ 1350n {vdd} 1350.2n 0
++ 1600n 0 1600.2n {vdd}
 + )
 Rclk clk_src clk 50
 
 * residues of +0.5 V and -0.5 V in the plain mode, then +0.5 V and -0.5 V in the shifted mode
-Vinp vinp_src 0 pwl(0 0.6 575n 0.6 575.2n 0.85 975n 0.85 975.2n 0.35 1375n 0.35 1375.2n 0.474750 1775n 0.474750 1775.2n 0.35)
-Vinn vinn_src 0 pwl(0 0.6 575n 0.6 575.2n 0.35 975n 0.35 975.2n 0.85 1375n 0.85 1375.2n 0.725250 1775n 0.725250 1775.2n 0.85)
+Vinp vinp_src 0 pwl(0 0.6 375n 0.6 375.2n 0.85 675n 0.85 675.2n 0.35 975n 0.35 975.2n 0.474750 1275n 0.474750 1275.2n 0.35)
+Vinn vinn_src 0 pwl(0 0.6 375n 0.6 375.2n 0.35 675n 0.35 675.2n 0.85 975n 0.85 975.2n 0.725250 1275n 0.725250 1275.2n 0.85)
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
-Vmode mode_src 0 pwl(0 0 1375n 0 1375.2n {vdd})
+Vmode mode_src 0 pwl(0 0 975n 0 975.2n {vdd})
 Rmode mode_src mode 50
 
 xphase clk p1 p1b p1e p1eb p2 p2b vdd 0 phasegen
@@ -66,7 +62,7 @@ xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 
 .control
 set num_threads=1
-tran 0.2n 2210n
+tran 0.5n 1610n
 
 * OTA differentials at the end of each sampling phase before a long amplify phase
 let outdiff = v(resp)-v(resn)
@@ -74,7 +70,7 @@ let firstdiff = v(xhalf.xmdac.o1p)-v(xhalf.xmdac.o1n)
 let out_p1 = vector(4)
 let stage1_p1 = vector(4)
 let index = 0
-foreach when 647n 1047n 1447n 1847n
+foreach when 447n 747n 1047n 1347n
   meas tran out_end find outdiff at=$when
   meas tran first_end find firstdiff at=$when
   let out_p1[index] = abs(out_end)
@@ -89,8 +85,9 @@ let p2 = v(p2)
 let res = v(resp)-v(resn)
 let load = v(clp)-v(cln)
 let cm = (v(resp)+v(resn))/2
+let sum = v(xhalf.xmdac.sump)-v(xhalf.xmdac.sumn)
 set wr_singlescale
 set wr_vecnames
-wrdata settling.dat p2 res load cm
+wrdata settling.dat p2 res load cm sum
 .endc
 .end

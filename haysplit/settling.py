@@ -28,21 +28,38 @@ def amplify_values(waves, signal, settle, final, skip=0):
     return found
 
 
+def input_offset(residue, summing):
+    """The OTA's input offset from the settled summing-node differential.
+
+    The loop leaves out/A plus the offset across the inputs, so a line through the settled
+    pairs of residue and input differential crosses zero residue at the offset.
+    """
+    finals = np.array([late for _, late in residue])
+    across = np.array([late for _, late in summing])
+    if not (np.any(finals > 0) and np.any(finals < 0)):
+        raise waveform.WaveformError("the input offset needs settled residues of both signs")
+    _, offset = np.polyfit(finals, across, 1)
+    return float(offset)
+
+
 def measure(waves, settle=40e-9, final=300e-9, vcm=0.6, skip=0):
     residue = amplify_values(waves, "res", settle, final, skip)
     load = amplify_values(waves, "load", settle, final, skip)
     common = amplify_values(waves, "cm", settle, final, skip)
+    summing = amplify_values(waves, "sum", settle, final, skip)
     return {
         "error_mv": max(abs(early - late) for early, late in residue) * 1e3,
         "load_error_mv": max(abs(early - late) for early, late in load) * 1e3,
         "cm_error_mv": max(abs(early - vcm) for early, _ in common) * 1e3,
+        "cm_final_mv": max(abs(late - vcm) for _, late in common) * 1e3,
         "largest_step_mv": max(abs(late) for _, late in residue) * 1e3,
+        "ota_offset_mv": input_offset(residue, summing) * 1e3,
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file with time, p2, res, load and cm")
+    parser.add_argument("data", help="wrdata file with time, p2, res, load, cm and sum")
     parser.add_argument("--settle-ns", type=float, default=40.0)
     parser.add_argument("--final-ns", type=float, default=300.0)
     parser.add_argument("--vcm", type=float, default=0.6)

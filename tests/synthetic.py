@@ -54,8 +54,8 @@ def stage(conversions=32, mode_change=17, shift_b=0.0, gain_b=1.0, frequency=345
     return time, columns
 
 
-def settling(steps, taus, cm_offsets, cm_tau=5e-9, period=400e-9, high=48e-9, step=0.05e-9):
-    """Residue, load and common mode for a run of long amplify phases with exponential settling."""
+def settling(steps, taus, cm_offsets, cm_tau=5e-9, period=400e-9, high=48e-9, step=0.05e-9, ota_offset=0.0, gain=2000):
+    """Residue, load, common mode and summing-node differential for long amplify phases."""
     count = len(steps) + 1
     time = np.arange(0, count * period, step)
     _, _, p2 = phases(time, period, high)
@@ -65,7 +65,7 @@ def settling(steps, taus, cm_offsets, cm_tau=5e-9, period=400e-9, high=48e-9, st
         amplify = (time >= start) & (time < (index + 1) * period - 1e-9)
         res[amplify] = value * (1 - np.exp(-(time[amplify] - start) / tau))
         cm[amplify] = 0.6 + offset * np.exp(-(time[amplify] - start) / cm_tau)
-    return time, {"p2": p2, "res": res, "load": 0.99 * res, "cm": cm}
+    return time, {"p2": p2, "res": res, "load": 0.99 * res, "cm": cm, "sum": ota_offset - res / gain}
 
 
 def write(path, time, columns):
