@@ -45,6 +45,15 @@ Rxqan xhqan topn 1e30 noisy=0
 Cxqbn hh18 xhqbn 1
 Rxqbn xhqbn topn 1e30 noisy=0
 
+* Differential test currents into the outputs for the feedback factor, off in the noise runs
+Itestp 0 outp dc 0 ac 0
+Itestn outn 0 dc 0 ac 0
+
+* a copy of the array alone, for the value of Cf at this corner
+Xcfcopy cfb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cftop 0 0 capdac
+Vcfb cfb 0 0
+Vcftop cftop 0 0 ac 0
+
 * rppd noise check, apart from the loop
 Xrchk rchk 0 0 rppd w=0.5e-6 l=19.1e-6 m=1 b=0
 Cchk rchk 0 1p
@@ -56,6 +65,24 @@ let dc_diff_mv = 1000 * (v(outp) - v(outn))
 let dc_cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - 0.6)
 set dc_diff = $&dc_diff_mv
 set dc_cm = $&dc_cm_mv
+
+* Feedback factor from a differential current into the outputs, with the reference stimulus off:
+* the summing nodes see the outputs only through Cf, so beta = Cf / Ctot.
+alter vrefp acmag = 0
+alter itestp acmag = 1
+alter itestn acmag = 1
+alter vcftop acmag = 1
+ac lin 1 1meg 1meg
+let beta = mag(v(topp) - v(topn)) / mag(v(outp) - v(outn))
+let cf = mag(i(vcfb)) / (2 * pi * 1e6)
+let ctot = cf / beta
+set beta = $&beta
+set cf_farad = $&cf
+set ctot_farad = $&ctot
+alter vrefp acmag = 1
+alter itestp acmag = 0
+alter itestn acmag = 0
+alter vcftop acmag = 0
 
 noise v(outp, outn) vrefp dec 20 2.44k 1g
 let out_total = onoise_total
@@ -91,9 +118,10 @@ noise v(rchk) vrefp dec 20 2.44k 1g
 let rppd_check_uvrms = 1e6 * onoise_total
 let rppd_expected_uvrms = 1e6 * sqrt(1.380649e-23 * 343.15 / 1e-12)
 
-* referred to the stage input by the gain of 4, plus sampling kT/C at 70 C (the row's only temperature),
-* then both halves
-let ktc = 2 * 1.380649e-23 * 343.15 * 755e-15 / (600e-15)^2
+* Sampling kT/C at 70 C (the row's only temperature): the top plates sample kT Ctot, and Cs = 4 Cf
+* carries the signal, so 2kT Ctot / Cs^2 per half at the input. Referred to the stage input by the
+* gain of 4, then both halves.
+let ktc = 2 * 1.380649e-23 * 343.15 * $ctot_farad / (4 * $cf_farad)^2
 let ota_uvrms = 1e6 * $out_noise / 4
 let half_uvrms = sqrt(ota_uvrms^2 + 1e12 * ktc)
 let input_uvrms = half_uvrms / sqrt(2)
@@ -111,6 +139,11 @@ echo "input_uvrms = $&input_uvrms"
 echo "half_uvrms = $&half_uvrms"
 echo "amplify_uvrms = $&ota_uvrms"
 echo "ktc_uvrms = $&ktc_uvrms"
+let cf_ff = 1e15 * $cf_farad
+let ctot_ff = 1e15 * $ctot_farad
+echo "beta = $beta"
+echo "cf_ff = $&cf_ff"
+echo "summing_node_ff = $&ctot_ff"
 echo "holder_uvrms = $holder"
 echo "rppd_check_uvrms = $&rppd_check_uvrms"
 echo "rppd_check_expected_uvrms = $&rppd_expected_uvrms"
