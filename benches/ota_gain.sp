@@ -39,6 +39,14 @@ while k < 5
     let o1 = (v(o1p) + v(o1n)) / 2
     let tail = v(xota.tail)
     let idd = -1000 * i(vdd)
+    let i11p = 1e6 * @n.xota.xm11p.nsg13_lv_nmos[ids]
+    let i11n = 1e6 * @n.xota.xm11n.nsg13_lv_nmos[ids]
+    let i9p = 1e6 * @n.xota.xm9p.nsg13_lv_pmos[ids]
+    let i9n = 1e6 * @n.xota.xm9n.nsg13_lv_pmos[ids]
+    set dc_i11p = $&i11p
+    set dc_i11n = $&i11n
+    set dc_i9p = $&i9p
+    set dc_i9n = $&i9n
     set dc_vcmfb = $&vcmfb
     set dc_vcmref = $&vcmref
     set dc_vcmi = $&vcmi
@@ -84,6 +92,10 @@ echo "dc_vcmi_v = $dc_vcmi"
 echo "dc_o1_cm_v = $dc_o1"
 echo "dc_tail_v = $dc_tail"
 echo "dc_supply_ma = $dc_idd"
+echo "m11p_current_ua = $dc_i11p"
+echo "m11n_current_ua = $dc_i11n"
+echo "m9p_current_ua = $dc_i9p"
+echo "m9n_current_ua = $dc_i9n"
 echo "vod_minus_0p6_v = $vd_0"
 echo "vod_plus_0p6_v = $vd_4"
 echo "vcm_minus_0p6_v = $vc_0"
