@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 # the measurements run in the project's own Python, which .ci/setup installs
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all netlists test full bench signoff plots pending clean
+.PHONY: all netlists test full bench signoff crossed plots pending clean
 
 all: netlists
 
@@ -36,6 +36,15 @@ bench: netlists
 
 signoff: netlists
 	signoff run $(CONFIG) -j $(JOBS)
+
+# each block's shortest bench at the crossed corners, outside CI; results in doc/corners.md
+CROSSED := sf,fs,ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
+CROSSED_BENCHES := ota_gain loop startup switch dac comparator subadc settling
+crossed: netlists
+	@mkdir -p build/crossed
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) \
+		--out build/crossed/runs >build/crossed/summary.txt 2>&1; \
+		status=$$?; cat build/crossed/summary.txt; exit $$status
 
 # datasheet plots from the last whole sign-off run
 plots:
