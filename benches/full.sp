@@ -16,74 +16,52 @@ Rcm vcm_src vcm 10
 Vclk clk_src 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 Rclk clk_src clk 50
 
-* input: four conversions at zero while the common-mode loops settle, then 28 levels from
-* -480 to +480 mV (even ones rising with a plain and b shifted, odd ones falling with the modes swapped)
+* input: three conversions at zero while the common-mode loops settle, then 16 levels 61.5 mV
+* apart, each within 7.5 mV of the middle between two thresholds of either mode, so every segment
+* of both modes is hit in each direction and the residues fall on no common backend grid
+* (even ones rising with a plain and b shifted, odd ones falling with the modes swapped)
 Vinp vinp_src 0 pwl(0 0.6
-+ 375n 0.600000 375.2n 0.360000
-+ 475n 0.360000 475.2n 0.395556
-+ 575n 0.395556 575.2n 0.431111
-+ 675n 0.431111 675.2n 0.466667
-+ 775n 0.466667 775.2n 0.502222
-+ 875n 0.502222 875.2n 0.537778
-+ 975n 0.537778 975.2n 0.573333
-+ 1075n 0.573333 1075.2n 0.608889
-+ 1175n 0.608889 1175.2n 0.644444
-+ 1275n 0.644444 1275.2n 0.680000
-+ 1375n 0.680000 1375.2n 0.715556
-+ 1475n 0.715556 1475.2n 0.751111
-+ 1575n 0.751111 1575.2n 0.786667
-+ 1675n 0.786667 1675.2n 0.822222
-+ 1775n 0.822222 1775.2n 0.840000
-+ 1875n 0.840000 1875.2n 0.804444
-+ 1975n 0.804444 1975.2n 0.768889
-+ 2075n 0.768889 2075.2n 0.733333
-+ 2175n 0.733333 2175.2n 0.697778
-+ 2275n 0.697778 2275.2n 0.662222
-+ 2375n 0.662222 2375.2n 0.626667
-+ 2475n 0.626667 2475.2n 0.591111
-+ 2575n 0.591111 2575.2n 0.555556
-+ 2675n 0.555556 2675.2n 0.520000
-+ 2775n 0.520000 2775.2n 0.484444
-+ 2875n 0.484444 2875.2n 0.448889
-+ 2975n 0.448889 2975.2n 0.413333
-+ 3075n 0.413333 3075.2n 0.377778
++ 275n 0.600000 275.2n 0.369375
++ 375n 0.369375 375.2n 0.430875
++ 475n 0.430875 475.2n 0.492375
++ 575n 0.492375 575.2n 0.553875
++ 675n 0.553875 675.2n 0.615375
++ 775n 0.615375 775.2n 0.676875
++ 875n 0.676875 875.2n 0.738375
++ 975n 0.738375 975.2n 0.799875
++ 1075n 0.799875 1075.2n 0.830625
++ 1175n 0.830625 1175.2n 0.769125
++ 1275n 0.769125 1275.2n 0.707625
++ 1375n 0.707625 1375.2n 0.646125
++ 1475n 0.646125 1475.2n 0.584625
++ 1575n 0.584625 1575.2n 0.523125
++ 1675n 0.523125 1675.2n 0.461625
++ 1775n 0.461625 1775.2n 0.400125
 + )
 Vinn vinn_src 0 pwl(0 0.6
-+ 375n 0.600000 375.2n 0.840000
-+ 475n 0.840000 475.2n 0.804444
-+ 575n 0.804444 575.2n 0.768889
-+ 675n 0.768889 675.2n 0.733333
-+ 775n 0.733333 775.2n 0.697778
-+ 875n 0.697778 875.2n 0.662222
-+ 975n 0.662222 975.2n 0.626667
-+ 1075n 0.626667 1075.2n 0.591111
-+ 1175n 0.591111 1175.2n 0.555556
-+ 1275n 0.555556 1275.2n 0.520000
-+ 1375n 0.520000 1375.2n 0.484444
-+ 1475n 0.484444 1475.2n 0.448889
-+ 1575n 0.448889 1575.2n 0.413333
-+ 1675n 0.413333 1675.2n 0.377778
-+ 1775n 0.377778 1775.2n 0.360000
-+ 1875n 0.360000 1875.2n 0.395556
-+ 1975n 0.395556 1975.2n 0.431111
-+ 2075n 0.431111 2075.2n 0.466667
-+ 2175n 0.466667 2175.2n 0.502222
-+ 2275n 0.502222 2275.2n 0.537778
-+ 2375n 0.537778 2375.2n 0.573333
-+ 2475n 0.573333 2475.2n 0.608889
-+ 2575n 0.608889 2575.2n 0.644444
-+ 2675n 0.644444 2675.2n 0.680000
-+ 2775n 0.680000 2775.2n 0.715556
-+ 2875n 0.715556 2875.2n 0.751111
-+ 2975n 0.751111 2975.2n 0.786667
-+ 3075n 0.786667 3075.2n 0.822222
++ 275n 0.600000 275.2n 0.830625
++ 375n 0.830625 375.2n 0.769125
++ 475n 0.769125 475.2n 0.707625
++ 575n 0.707625 575.2n 0.646125
++ 675n 0.646125 675.2n 0.584625
++ 775n 0.584625 775.2n 0.523125
++ 875n 0.523125 875.2n 0.461625
++ 975n 0.461625 975.2n 0.400125
++ 1075n 0.400125 1075.2n 0.369375
++ 1175n 0.369375 1175.2n 0.430875
++ 1275n 0.430875 1275.2n 0.492375
++ 1375n 0.492375 1375.2n 0.553875
++ 1475n 0.553875 1475.2n 0.615375
++ 1575n 0.615375 1575.2n 0.676875
++ 1675n 0.676875 1675.2n 0.738375
++ 1775n 0.738375 1775.2n 0.799875
 + )
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
 
-* modes swap in mid-p2 of conversion 17
-Vmodea mode_a_src 0 pwl(0 0 1775n 0 1775.2n {vdd})
-Vmodeb mode_b_src 0 pwl(0 {vdd} 1775n {vdd} 1775.2n 0)
+* modes swap in mid-p2 of the eighth conversion
+Vmodea mode_a_src 0 pwl(0 0 1075n 0 1075.2n {vdd})
+Vmodeb mode_b_src 0 pwl(0 {vdd} 1075n {vdd} 1075.2n 0)
 Rmodea mode_a_src mode_a 50
 Rmodeb mode_b_src mode_b 50
 
@@ -127,11 +105,14 @@ xcbn2 cbn 0 cap_cmim w=4.4u l=4.4u
 
 .control
 set num_threads=1
-tran 1n 3200n
+save v(xdut.p1e) v(xdut.p2) vinp vinn vrefp vrefn resp_a resn_a resp_b resn_b mode_q_a mode_q_b
++ code_a0 code_a1 code_a2 code_a3 code_a4 code_a5 code_b0 code_b1 code_b2 code_b3 code_b4 code_b5
++ vdd vrefp_src vrefn_src vcm_src vsupply#branch vrefp#branch vrefn#branch vcm#branch
+tran 1n 1900n
 
 * mean power from supply, references and common mode while converting
 let power = -(v(vdd)*i(vsupply) + v(vrefp_src)*i(vrefp) + v(vrefn_src)*i(vrefn) + v(vcm_src)*i(vcm))
-meas tran power_w avg power from=400n to=3200n
+meas tran power_w avg power from=300n to=1900n
 let power_mw = power_w*1e3
 print power_mw
 
