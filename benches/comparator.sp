@@ -1,5 +1,4 @@
 Comparator offset at the outer shifted and the zero threshold, and decision time
-.param vdd=1.2
 .options num_threads=1
 
 * supply

@@ -1,7 +1,6 @@
 haysplit whole stage on transistors, both halves in both modes
 
 .include ../spice/haysplit.sp
-.param vdd=1.2
 
 * supply and bench references through 10 ohm
 Vsupply vdd 0 {vdd}

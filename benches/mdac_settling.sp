@@ -2,7 +2,6 @@ haysplit MDAC of one half alone: residue settling after the largest steps, long 
 
 .include ../spice/mdac.sp
 .include ../build/xschem/bias.spice
-.param vdd=1.2
 
 Vsupply vdd 0 {vdd}
 Vrefp vrefp_src 0 0.85
@@ -13,17 +12,19 @@ Rrefn vrefn_src vrefn 10
 Rcm vcm_src vcm 10
 
 * Phases from bench sources with the phase generator's timing: p1e falls 0.5 ns ahead of p1 and
-* p2 rises 1 ns after it. Four 10 MHz cycles for the common-mode loop, then four conversions
+* p2 rises 1 ns after it. Six 10 MHz cycles for the common-mode loop, then four conversions
 * whose amplify phases last 250 ns, so the residue 200 ns into p2 stands for the settled value.
 Vp1 p1_src 0 pwl(
 + 0n {vdd} 50n {vdd} 50.2n 0 101n 0
 + 101.2n {vdd} 150n {vdd} 150.2n 0 201n 0
 + 201.2n {vdd} 250n {vdd} 250.2n 0 301n 0
 + 301.2n {vdd} 350n {vdd} 350.2n 0 401n 0
-+ 401.2n {vdd} 450n {vdd} 450.2n 0 701n 0
-+ 701.2n {vdd} 750n {vdd} 750.2n 0 1001n 0
-+ 1001.2n {vdd} 1050n {vdd} 1050.2n 0 1301n 0
-+ 1301.2n {vdd} 1350n {vdd} 1350.2n 0
++ 401.2n {vdd} 450n {vdd} 450.2n 0 501n 0
++ 501.2n {vdd} 550n {vdd} 550.2n 0 601n 0
++ 601.2n {vdd} 650n {vdd} 650.2n 0 901n 0
++ 901.2n {vdd} 950n {vdd} 950.2n 0 1201n 0
++ 1201.2n {vdd} 1250n {vdd} 1250.2n 0 1501n 0
++ 1501.2n {vdd} 1550n {vdd} 1550.2n 0
 + )
 Rp1 p1_src p1 50
 Vp1b p1b_src 0 pwl(
@@ -31,10 +32,12 @@ Vp1b p1b_src 0 pwl(
 + 101.2n 0 150n 0 150.2n {vdd} 201n {vdd}
 + 201.2n 0 250n 0 250.2n {vdd} 301n {vdd}
 + 301.2n 0 350n 0 350.2n {vdd} 401n {vdd}
-+ 401.2n 0 450n 0 450.2n {vdd} 701n {vdd}
-+ 701.2n 0 750n 0 750.2n {vdd} 1001n {vdd}
-+ 1001.2n 0 1050n 0 1050.2n {vdd} 1301n {vdd}
-+ 1301.2n 0 1350n 0 1350.2n {vdd}
++ 401.2n 0 450n 0 450.2n {vdd} 501n {vdd}
++ 501.2n 0 550n 0 550.2n {vdd} 601n {vdd}
++ 601.2n 0 650n 0 650.2n {vdd} 901n {vdd}
++ 901.2n 0 950n 0 950.2n {vdd} 1201n {vdd}
++ 1201.2n 0 1250n 0 1250.2n {vdd} 1501n {vdd}
++ 1501.2n 0 1550n 0 1550.2n {vdd}
 + )
 Rp1b p1b_src p1b 50
 Vp1e p1e_src 0 pwl(
@@ -42,10 +45,12 @@ Vp1e p1e_src 0 pwl(
 + 101.2n {vdd} 149.5n {vdd} 149.7n 0 201n 0
 + 201.2n {vdd} 249.5n {vdd} 249.7n 0 301n 0
 + 301.2n {vdd} 349.5n {vdd} 349.7n 0 401n 0
-+ 401.2n {vdd} 449.5n {vdd} 449.7n 0 701n 0
-+ 701.2n {vdd} 749.5n {vdd} 749.7n 0 1001n 0
-+ 1001.2n {vdd} 1049.5n {vdd} 1049.7n 0 1301n 0
-+ 1301.2n {vdd} 1349.5n {vdd} 1349.7n 0
++ 401.2n {vdd} 449.5n {vdd} 449.7n 0 501n 0
++ 501.2n {vdd} 549.5n {vdd} 549.7n 0 601n 0
++ 601.2n {vdd} 649.5n {vdd} 649.7n 0 901n 0
++ 901.2n {vdd} 949.5n {vdd} 949.7n 0 1201n 0
++ 1201.2n {vdd} 1249.5n {vdd} 1249.7n 0 1501n 0
++ 1501.2n {vdd} 1549.5n {vdd} 1549.7n 0
 + )
 Rp1e p1e_src p1e 50
 Vp1eb p1eb_src 0 pwl(
@@ -53,10 +58,12 @@ Vp1eb p1eb_src 0 pwl(
 + 101.2n 0 149.5n 0 149.7n {vdd} 201n {vdd}
 + 201.2n 0 249.5n 0 249.7n {vdd} 301n {vdd}
 + 301.2n 0 349.5n 0 349.7n {vdd} 401n {vdd}
-+ 401.2n 0 449.5n 0 449.7n {vdd} 701n {vdd}
-+ 701.2n 0 749.5n 0 749.7n {vdd} 1001n {vdd}
-+ 1001.2n 0 1049.5n 0 1049.7n {vdd} 1301n {vdd}
-+ 1301.2n 0 1349.5n 0 1349.7n {vdd}
++ 401.2n 0 449.5n 0 449.7n {vdd} 501n {vdd}
++ 501.2n 0 549.5n 0 549.7n {vdd} 601n {vdd}
++ 601.2n 0 649.5n 0 649.7n {vdd} 901n {vdd}
++ 901.2n 0 949.5n 0 949.7n {vdd} 1201n {vdd}
++ 1201.2n 0 1249.5n 0 1249.7n {vdd} 1501n {vdd}
++ 1501.2n 0 1549.5n 0 1549.7n {vdd}
 + )
 Rp1eb p1eb_src p1eb 50
 Vp2 p2_src 0 pwl(
@@ -64,11 +71,13 @@ Vp2 p2_src 0 pwl(
 + 100.2n 0 151n 0 151.2n {vdd} 200n {vdd}
 + 200.2n 0 251n 0 251.2n {vdd} 300n {vdd}
 + 300.2n 0 351n 0 351.2n {vdd} 400n {vdd}
-+ 400.2n 0 451n 0 451.2n {vdd} 700n {vdd}
-+ 700.2n 0 751n 0 751.2n {vdd} 1000n {vdd}
-+ 1000.2n 0 1051n 0 1051.2n {vdd} 1300n {vdd}
-+ 1300.2n 0 1351n 0 1351.2n {vdd} 1600n {vdd}
-+ 1600.2n 0
++ 400.2n 0 451n 0 451.2n {vdd} 500n {vdd}
++ 500.2n 0 551n 0 551.2n {vdd} 600n {vdd}
++ 600.2n 0 651n 0 651.2n {vdd} 900n {vdd}
++ 900.2n 0 951n 0 951.2n {vdd} 1200n {vdd}
++ 1200.2n 0 1251n 0 1251.2n {vdd} 1500n {vdd}
++ 1500.2n 0 1551n 0 1551.2n {vdd} 1800n {vdd}
++ 1800.2n 0
 + )
 Rp2 p2_src p2 50
 Vp2b p2b_src 0 pwl(
@@ -76,22 +85,24 @@ Vp2b p2b_src 0 pwl(
 + 100.2n {vdd} 151n {vdd} 151.2n 0 200n 0
 + 200.2n {vdd} 251n {vdd} 251.2n 0 300n 0
 + 300.2n {vdd} 351n {vdd} 351.2n 0 400n 0
-+ 400.2n {vdd} 451n {vdd} 451.2n 0 700n 0
-+ 700.2n {vdd} 751n {vdd} 751.2n 0 1000n 0
-+ 1000.2n {vdd} 1051n {vdd} 1051.2n 0 1300n 0
-+ 1300.2n {vdd} 1351n {vdd} 1351.2n 0 1600n 0
-+ 1600.2n {vdd}
++ 400.2n {vdd} 451n {vdd} 451.2n 0 500n 0
++ 500.2n {vdd} 551n {vdd} 551.2n 0 600n 0
++ 600.2n {vdd} 651n {vdd} 651.2n 0 900n 0
++ 900.2n {vdd} 951n {vdd} 951.2n 0 1200n 0
++ 1200.2n {vdd} 1251n {vdd} 1251.2n 0 1500n 0
++ 1500.2n {vdd} 1551n {vdd} 1551.2n 0 1800n 0
++ 1800.2n {vdd}
 + )
 Rp2b p2b_src p2b 50
 
 * Decisions as the comparators give them 1 ns after p1e falls: zero input in the warm-up
 * cycles, then +0.5 V and -0.5 V in the plain mode and two conversions of code -3 in the shifted mode
-Vd1 d1_src 0 pwl(0 {vdd} 750.5n {vdd} 750.7n 0)
-Vd2 d2_src 0 pwl(0 {vdd} 750.5n {vdd} 750.7n 0)
-Vd3 d3_src 0 pwl(0 {vdd} 750.5n {vdd} 750.7n 0)
-Vd4 d4_src 0 pwl(0 0 450.5n 0 450.7n {vdd} 750.5n {vdd} 750.7n 0)
-Vd5 d5_src 0 pwl(0 0 450.5n 0 450.7n {vdd} 750.5n {vdd} 750.7n 0)
-Vd6 d6_src 0 pwl(0 0 450.5n 0 450.7n {vdd} 750.5n {vdd} 750.7n 0)
+Vd1 d1_src 0 pwl(0 {vdd} 950.5n {vdd} 950.7n 0)
+Vd2 d2_src 0 pwl(0 {vdd} 950.5n {vdd} 950.7n 0)
+Vd3 d3_src 0 pwl(0 {vdd} 950.5n {vdd} 950.7n 0)
+Vd4 d4_src 0 pwl(0 0 650.5n 0 650.7n {vdd} 950.5n {vdd} 950.7n 0)
+Vd5 d5_src 0 pwl(0 0 650.5n 0 650.7n {vdd} 950.5n {vdd} 950.7n 0)
+Vd6 d6_src 0 pwl(0 0 650.5n 0 650.7n {vdd} 950.5n {vdd} 950.7n 0)
 Rd1 d1_src d1 50
 Rd2 d2_src d2 50
 Rd3 d3_src d3 50
@@ -100,11 +111,11 @@ Rd5 d5_src d5 50
 Rd6 d6_src d6 50
 
 * residues of +0.5 V and -0.5 V in the plain mode, then +0.5 V and -0.5 V in the shifted mode
-Vinp vinp_src 0 pwl(0 0.6 375n 0.6 375.2n 0.85 675n 0.85 675.2n 0.35 975n 0.35 975.2n 0.474750 1275n 0.474750 1275.2n 0.35)
-Vinn vinn_src 0 pwl(0 0.6 375n 0.6 375.2n 0.35 675n 0.35 675.2n 0.85 975n 0.85 975.2n 0.725250 1275n 0.725250 1275.2n 0.85)
+Vinp vinp_src 0 pwl(0 0.6 575n 0.6 575.2n 0.85 875n 0.85 875.2n 0.35 1175n 0.35 1175.2n 0.474750 1475n 0.474750 1475.2n 0.35)
+Vinn vinn_src 0 pwl(0 0.6 575n 0.6 575.2n 0.35 875n 0.35 875.2n 0.85 1175n 0.85 1175.2n 0.725250 1475n 0.725250 1475.2n 0.85)
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
-Vmode mode_src 0 pwl(0 0 975n 0 975.2n {vdd})
+Vmode mode_src 0 pwl(0 0 1175n 0 1175.2n {vdd})
 Rmode mode_src mode 50
 
 * bias cell of the stage, its second output into a diode as the other half's OTA would take it
@@ -138,7 +149,7 @@ xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 .control
 set num_threads=1
 save p2 resp resn clp cln xmdac.sump xmdac.sumn
-tran 0.5n 1610n
+tran 0.5n 1810n
 let p2 = v(p2)
 let res = v(resp)-v(resn)
 let load = v(clp)-v(cln)

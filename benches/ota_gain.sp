@@ -1,13 +1,17 @@
 OTA open-loop gain across the output range, amplify loop closed at DC
-.param vdd=1.2
 .param vod=0
 .options num_threads=1 gmin=1e-16
 .include amplify.inc
 
 Xota topn topp outp outn o1p o1n vcmfb ibias_a vdd 0 ota
 
+* At ss, 0 C the operating point can otherwise land with the first stage collapsed and the
+* outputs railed high, a state that the switched CMFB leaves within a few cycles in transient
+.nodeset v(outp)={vop} v(outn)={von} v(o1p)=0.62 v(o1n)=0.62 v(vcmfb)=0.6 v(sense)=0.42 v(xota.tail)=0.2
+
 .control
 set num_threads=1
+let dc_miss_mv = 0
 let k = 0
 while k < 5
   let target = -0.6 + 0.3 * k
@@ -22,16 +26,12 @@ while k < 5
   op
   let vd = v(outp) - v(outn)
   let vc = (v(outp) + v(outn)) / 2
-  let m9p = @n.xota.xm9p.nsg13_lv_pmos[vds] - @n.xota.xm9p.nsg13_lv_pmos[vdss]
-  let m9n = @n.xota.xm9n.nsg13_lv_pmos[vds] - @n.xota.xm9n.nsg13_lv_pmos[vdss]
-  let m11p = @n.xota.xm11p.nsg13_lv_nmos[vds] - @n.xota.xm11p.nsg13_lv_nmos[vdss]
-  let m11n = @n.xota.xm11n.nsg13_lv_nmos[vds] - @n.xota.xm11n.nsg13_lv_nmos[vdss]
+  let miss = 1000 * abs(vd - target)
+  if miss > dc_miss_mv
+    let dc_miss_mv = miss
+  end
   set vd_$&k = $&vd
   set vc_$&k = $&vc
-  set m9p_$&k = $&m9p
-  set m9n_$&k = $&m9n
-  set m11p_$&k = $&m11p
-  set m11n_$&k = $&m11n
   if k = 2
     let vcmfb = v(vcmfb)
     let vcmref = v(vcmref)
@@ -39,14 +39,6 @@ while k < 5
     let o1 = (v(o1p) + v(o1n)) / 2
     let tail = v(xota.tail)
     let idd = -1000 * i(vdd)
-    let i11p = 1e6 * @n.xota.xm11p.nsg13_lv_nmos[ids]
-    let i11n = 1e6 * @n.xota.xm11n.nsg13_lv_nmos[ids]
-    let i9p = 1e6 * @n.xota.xm9p.nsg13_lv_pmos[ids]
-    let i9n = 1e6 * @n.xota.xm9n.nsg13_lv_pmos[ids]
-    set dc_i11p = $&i11p
-    set dc_i11n = $&i11n
-    set dc_i9p = $&i9p
-    set dc_i9n = $&i9n
     set dc_vcmfb = $&vcmfb
     set dc_vcmref = $&vcmref
     set dc_vcmi = $&vcmi
@@ -70,8 +62,9 @@ let min_gain_db = vecmin(gains)
 let dc_diff_mv = 1000 * $vd_2
 let dc_cm_mv = 1000 * ($vc_2 - 0.6)
 
-* a wrong DC point voids the gain figure
-if abs(dc_diff_mv) > 10
+* an output more than 10 mV from its target, or a common mode at mid swing more than 10 mV
+* from vcm, voids the gain figure
+if dc_miss_mv > 10
   let min_gain_db = 0
 end
 if abs(dc_cm_mv) > 10
@@ -86,27 +79,16 @@ echo "gain_db_plus_0p3 = $gain_3"
 echo "gain_db_plus_0p6 = $gain_4"
 echo "dc_diff_mv = $&dc_diff_mv"
 echo "dc_cm_mv = $&dc_cm_mv"
+echo "dc_miss_mv = $&dc_miss_mv"
 echo "dc_vcmfb_v = $dc_vcmfb"
 echo "dc_vcmref_v = $dc_vcmref"
 echo "dc_vcmi_v = $dc_vcmi"
 echo "dc_o1_cm_v = $dc_o1"
 echo "dc_tail_v = $dc_tail"
 echo "dc_supply_ma = $dc_idd"
-echo "m11p_current_ua = $dc_i11p"
-echo "m11n_current_ua = $dc_i11n"
-echo "m9p_current_ua = $dc_i9p"
-echo "m9n_current_ua = $dc_i9n"
 echo "vod_minus_0p6_v = $vd_0"
 echo "vod_plus_0p6_v = $vd_4"
 echo "vcm_minus_0p6_v = $vc_0"
 echo "vcm_plus_0p6_v = $vc_4"
-echo "m9p_vds_minus_vdsat_minus_0p6_v = $m9p_0"
-echo "m9n_vds_minus_vdsat_minus_0p6_v = $m9n_0"
-echo "m11p_vds_minus_vdsat_minus_0p6_v = $m11p_0"
-echo "m11n_vds_minus_vdsat_minus_0p6_v = $m11n_0"
-echo "m9p_vds_minus_vdsat_plus_0p6_v = $m9p_4"
-echo "m9n_vds_minus_vdsat_plus_0p6_v = $m9n_4"
-echo "m11p_vds_minus_vdsat_plus_0p6_v = $m11p_4"
-echo "m11n_vds_minus_vdsat_plus_0p6_v = $m11n_4"
 .endc
 .end

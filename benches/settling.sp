@@ -1,7 +1,6 @@
 haysplit residue settling after the largest steps, one half with long amplify phases
 
 .include ../spice/half.sp
-.param vdd=1.2
 
 Vsupply vdd 0 {vdd}
 Vrefp vrefp_src 0 0.85
@@ -11,7 +10,7 @@ Rrefp vrefp_src vrefp 10
 Rrefn vrefn_src vrefn 10
 Rcm vcm_src vcm 10
 
-* four 10 MHz cycles for the common-mode loop to settle, then four conversions whose
+* six 10 MHz cycles for the common-mode loop to settle, then four conversions whose
 * amplify phases last 250 ns, so the residue 200 ns into p2 stands for the settled value
 Vclk clk_src 0 pwl(0 {vdd}
 + 50n {vdd} 50.2n 0
@@ -23,22 +22,26 @@ Vclk clk_src 0 pwl(0 {vdd}
 + 350n {vdd} 350.2n 0
 + 400n 0 400.2n {vdd}
 + 450n {vdd} 450.2n 0
-+ 700n 0 700.2n {vdd}
-+ 750n {vdd} 750.2n 0
-+ 1000n 0 1000.2n {vdd}
-+ 1050n {vdd} 1050.2n 0
-+ 1300n 0 1300.2n {vdd}
-+ 1350n {vdd} 1350.2n 0
-+ 1600n 0 1600.2n {vdd}
++ 500n 0 500.2n {vdd}
++ 550n {vdd} 550.2n 0
++ 600n 0 600.2n {vdd}
++ 650n {vdd} 650.2n 0
++ 900n 0 900.2n {vdd}
++ 950n {vdd} 950.2n 0
++ 1200n 0 1200.2n {vdd}
++ 1250n {vdd} 1250.2n 0
++ 1500n 0 1500.2n {vdd}
++ 1550n {vdd} 1550.2n 0
++ 1800n 0 1800.2n {vdd}
 + )
 Rclk clk_src clk 50
 
 * residues of +0.5 V and -0.5 V in the plain mode, then +0.5 V and -0.5 V in the shifted mode
-Vinp vinp_src 0 pwl(0 0.6 375n 0.6 375.2n 0.85 675n 0.85 675.2n 0.35 975n 0.35 975.2n 0.474750 1275n 0.474750 1275.2n 0.35)
-Vinn vinn_src 0 pwl(0 0.6 375n 0.6 375.2n 0.35 675n 0.35 675.2n 0.85 975n 0.85 975.2n 0.725250 1275n 0.725250 1275.2n 0.85)
+Vinp vinp_src 0 pwl(0 0.6 575n 0.6 575.2n 0.85 875n 0.85 875.2n 0.35 1175n 0.35 1175.2n 0.474750 1475n 0.474750 1475.2n 0.35)
+Vinn vinn_src 0 pwl(0 0.6 575n 0.6 575.2n 0.35 875n 0.35 875.2n 0.85 1175n 0.85 1175.2n 0.725250 1475n 0.725250 1475.2n 0.85)
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
-Vmode mode_src 0 pwl(0 0 975n 0 975.2n {vdd})
+Vmode mode_src 0 pwl(0 0 1175n 0 1175.2n {vdd})
 Rmode mode_src mode 50
 
 xphase clk p1 p1b p1e p1eb p2 p2b vdd 0 phasegen
@@ -62,7 +65,7 @@ xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 
 .control
 set num_threads=1
-tran 0.5n 1610n
+tran 0.5n 1810n
 
 * OTA differentials at the end of each sampling phase before a long amplify phase
 let outdiff = v(resp)-v(resn)
@@ -70,7 +73,7 @@ let firstdiff = v(xhalf.xmdac.o1p)-v(xhalf.xmdac.o1n)
 let out_p1 = vector(4)
 let stage1_p1 = vector(4)
 let index = 0
-foreach when 447n 747n 1047n 1347n
+foreach when 647n 947n 1247n 1547n
   meas tran out_end find outdiff at=$when
   meas tran first_end find firstdiff at=$when
   let out_p1[index] = abs(out_end)

@@ -1,5 +1,4 @@
 Bias start-up from a 1 us supply ramp, both OTAs as loads
-.param vdd=1.2
 .options num_threads=1
 
 * supply ramp through the source impedance

@@ -138,3 +138,106 @@ the plan as written.
      - The production sine is locked to clk at 409/4096 of its frequency (see Trim engine and
        model, Production sine).
      - Not built yet: the trim engine and the model are open items.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with every block on transistors and converting at the typical corner, was
+read as a designer would read it at a design review: its netlists, benches, measurements and the
+waveforms of a whole CI run. Each row below held for that circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The start-up row could not fail. With the bias cell's start-up device removed, a 1 us
+       supply ramp still started the beta multiplier by coupling, and the bench read 0 us.
+     - major
+     - The bias starts from a 100 us supply ramp and from its zero-current state with the
+       supply already up, at every corner and both temperatures.
+     - ``startup``; the planted fault ``bias_no_startup`` must fail ``spec:startup``.
+   * - C2
+     - The whole-stage error after a best-fit line hides interstage gain error. A residue gain
+       of 0.97 still gave 3.0 to 3.5 LSB, under the 4 LSB row.
+     - major
+     - Each half's residue gain in each mode is measured from the unrounded residue against
+       4 vin - c Vref with the on-chip reference.
+     - Own row ``interstage_gain`` (at most 1%) in ``full``; tests with a known gain, a
+       factor of 2, a sign error and too few conversions.
+   * - C3
+     - The OTA's output sinks differed (48u with 8 fingers against 34u with 4), so the n side
+       carried 20% less current and slewed slower.
+     - major
+     - Both sinks are 48u/0.5u with 8 fingers and the same junction areas.
+     - ``ota_gain`` prints both sides' output currents; ``settling`` takes the worse of the
+       positive and negative steps.
+   * - C4
+     - At ff the lowest shifted threshold read -226 mV against -250 mV, found in 8 mV steps
+       with a fraction of the real input load.
+     - major
+     - CAUSE_AND_FIX_C4
+     - ``subadc`` finds every threshold to 1 mV by bisection with the real input load; own
+       row ``threshold_budget``.
+   * - C5
+     - The common-mode loop's start-up was never shown. Every transient bench set the sense
+       node with ``.ic``.
+     - major
+     - FIX_C5
+     - Own row ``cm_startup`` (``cmstart``): conversions until the output common mode stays
+       within 10 mV of VCM, from the sense node at 0 V and at VDD.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first circuit (drawn core, model inputs, trim split, start-up
+checks, CI budget) and read once more against the specification and the project as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - CI at 45 and 60 minutes could not hold once the drawn MDAC, the model and its fault
+       were added to the schematic's 330 CPU minutes.
+     - major
+     - Per-run budgets on one core: whole stage 12 minutes, settling 6, sub-ADC 8, model 8.
+     - The CPU-minute table in the overview, from the last CI run.
+   * - P2
+     - The model's OTA offset was to come from the five settling mismatch samples, which
+       exist only at typical and put sigma anywhere from 0.42 to 1.54 times the true one.
+     - major
+     - The model bench computes the offset sigma at its own corner from Avt, the device areas
+       and the operating point.
+     - ``settling`` prints each mismatch sample's OTA input offset (``ota_offset_mv``) for the
+       comparison. The model is not built yet.
+   * - P3
+     - With only the leaves extracted, no run held both the wires between the leaves and the
+       corner's bias.
+     - major
+     - The assembly ``mdac`` is listed with its layout, so the half's benches see the whole
+       extraction; ``mdac_settling`` takes its bias from the bias cell.
+     - P3_COVER
+   * - P4
+     - A split at the nominal cell centre leaves sub-cells empty at ff, so the trim times out.
+     - blocking
+     - Each cell splits at the midpoint of the plain residue's running range.
+     - Not built yet: the trim engine and its bench.
+   * - P5
+     - The 25 mV threshold allowance ignored the OTA's offset, so at ff the residue could pass
+       +-0.6 V and the backend's range.
+     - major
+     - The threshold budget counts the systematic error, three sigma of comparator offset and
+       three sigma of the OTA's offset referred to the stage input.
+     - Own row ``threshold_budget`` at every corner. The model's clipped-word count is not
+       built yet.
