@@ -40,6 +40,13 @@ The two switches at `sr` pass about 0.3 to 0.45 V and are plain NMOS with half-s
 
 ## Results
 
-The figures of these cells are those of the `ota_gain`, `loop`, `noise`, `startup` and
-`settling` rows in the Results table of the haysplit overview, all from the schematic. The start-up delay
-reads zero because the currents are within 2% before the supply reaches 95% of its final value.
+The figures of these cells are those of the `ota_gain`, `loop`, `noise`, `startup`, `cm_startup`
+and `settling` rows in the Results table of the haysplit overview, all from the schematic. The
+start-up delay is the worse of a 100 us supply ramp and a start from the zero-current state with
+the supply up. From the zero-current state the start-up circuit needs about 70 ns at every
+corner. On the ramp the current follows the supply within 2% from about 1.09 V at ss, 0 C,
+because it rises about 0.4% per 10 mV of supply (see the note on bias start-up).
+
+The common-mode loop starts from either rail of its sense node. With the sense node at 0 V or at
+VDD after power-up, the output common mode is within 10 mV of VCM after 10 or 15 conversions at
+tt, ss and ff, against 20 allowed (see the note on common mode at start-up).
