@@ -46,7 +46,7 @@ xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 
 .control
 set num_threads=1
-save p2 resp resn vcm xhalf.xmdac.sense
+save vdd p2 resp resn vcm xhalf.xmdac.sense
 
 * Each run stops at the end of every conversion to read the output common mode 40 ns into
 * that p2, and ends once three conversions in a row are within 10 mV or after 25.

@@ -3,9 +3,10 @@ Bias start-up from a 100 us supply ramp and from the zero-current state, both OT
 .options num_threads=1
 
 * Two copies of the bias cell and its loads in one run. The ramp copy sees its supply rise
-* over 100 us, slow enough that coupling cannot start the beta multiplier. The held copy has
-* its supply up from the start and its bias nodes held at the zero-current solution by .ic,
-* which the transient releases at t = 0, so only the start-up device can leave that state.
+* over 100 us, so its edge couples far less than a fast ramp would. The held copy has its
+* supply up from the start and its bias nodes held at the zero-current solution by .ic, which
+* the transient releases at t = 0. Without its start-up device the cell leaves that state only
+* through leakage, which is slow when cold.
 
 * ramp copy
 Vddr vddr_src 0 pwl(0 0 0.1u 0 100.1u {vdd})
@@ -118,8 +119,18 @@ if ia_1v0 < -0.5
 end
 let ibias_at_1v0_pct = 100 * ia_1v0 / ia_final
 
+* the held copy must begin without current, or it shows nothing
 let za = i(vmeas_za)
 let zb = i(vmeas_zb)
+let iz_start_ua = 1e6 * abs(za[0])
+if abs(zb[0]) > abs(za[0])
+  let iz_start_ua = 1e6 * abs(zb[0])
+end
+if iz_start_ua > 0.1
+  echo "held copy starts at $&iz_start_ua uA"
+  quit 1
+end
+
 let za_final = za[length(za) - 1]
 let zb_final = zb[length(zb) - 1]
 let bad_za = pos(abs(za - za_final) - 0.02 * abs(za_final))
@@ -167,6 +178,7 @@ echo "supply_for_2pct_v = $&supply_for_2pct_v"
 echo "ibias_at_1v0_pct = $&ibias_at_1v0_pct"
 echo "ibias_ramp_ua = $&ir_final_ua"
 echo "ibias_zero_ua = $&iz_final_ua"
+echo "ibias_zero_start_ua = $&iz_start_ua"
 echo "vcmi_v = $&vcmi_final"
 echo "vcmref_v = $&vcmref_final"
 echo "supply_ma = $&idd_ma"

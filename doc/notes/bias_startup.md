@@ -22,7 +22,8 @@ Each copy's delay runs from the supply at 95% (t = 0 for the held copy) to the l
 either OTA current is more than 2% from its final value. The bench prints both
 (`delay_ramp_us`, `delay_zero_us`) and the worse as `delay_us`, which the `startup` row judges.
 A copy whose current is under 5 uA at the end, or still outside the band in the last 5 us,
-reads 1000 us. A run takes about 6 s.
+reads 1000 us. The held copy's current at t = 0 is printed too (`ibias_zero_start_ua`, 4 pA to
+1.2 nA over the corners), and above 0.1 uA the run fails, since the hold would then show nothing. A run takes about 6 s.
 
 ## Figures
 
