@@ -23,7 +23,8 @@ either OTA current is more than 2% from its final value. The bench prints both
 (`delay_ramp_us`, `delay_zero_us`) and the worse as `delay_us`, which the `startup` row judges.
 A copy whose current is under 5 uA at the end, or still outside the band in the last 5 us,
 reads 1000 us. The held copy's current at t = 0 is printed too (`ibias_zero_start_ua`, 4 pA to
-1.2 nA over the corners), and above 0.1 uA the run fails, since the hold would then show nothing. A run takes about 6 s.
+1.2 nA over the corners), and above 0.1 uA the run fails, since the hold would then show
+nothing. A run takes about 6 s.
 
 ## Figures
 
@@ -74,7 +75,6 @@ cells, ss, 0 C, wcs resistors and capacitors, ngspice by hand, 2026-12-20) reads
 0.70 V, 8.8 uA at 0.60 V), so there is more than 0.4 V of headroom under the lowest supply.
 The slope comes from `MN2` and `MP1`, whose drain-source voltages grow with the supply while
 those of their diode partners `MN1` and `MP2` stay put, so their finite output resistance
-unbalances the loop. It moves the OTA currents by about 4% across the
-supply range, which the corners already cover, and costs the ramp delay 0.48 us of the 5 us
-allowed. We left the cell as it is. Cascoding `MN2` and `MP1` would flatten the slope if a
+unbalances the loop. It moves the OTA currents by about 4% from 1.14 to 1.26 V and costs the
+ramp delay 0.48 us of the 5 us allowed. We left the cell as it is. Cascoding `MN2` and `MP1` would flatten the slope if a
 later block needs a steadier current.
