@@ -15,45 +15,45 @@ Rcm vcm_src vcm 10
 Vclk clk_src 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 Rclk clk_src clk 50
 
-* input: three conversions at zero while the common-mode loops settle, then 16 levels 61.5 mV
-* apart, each within 7.5 mV of the middle between two thresholds of either mode, so every segment
-* of both modes is hit in each direction and the residues fall on no common backend grid
-* (even ones rising with a plain and b shifted, odd ones falling with the modes swapped)
+* input: three conversions at zero while the common-mode loops settle, then eight rising levels
+* with a plain and b shifted and eight falling ones with the modes swapped. Each level lies at
+* least 12 mV from every threshold of either mode, and the levels are placed so that each half's
+* residues in each mode spread over -0.35 to +0.42 V, which the gain fit needs.
 Vinp vinp_src 0 pwl(0 0.6
-+ 275n 0.600000 275.2n 0.369375
-+ 375n 0.369375 375.2n 0.430875
-+ 475n 0.430875 475.2n 0.492375
-+ 575n 0.492375 575.2n 0.553875
-+ 675n 0.553875 675.2n 0.615375
-+ 775n 0.615375 775.2n 0.676875
-+ 875n 0.676875 875.2n 0.738375
-+ 975n 0.738375 975.2n 0.799875
-+ 1075n 0.799875 1075.2n 0.830625
-+ 1175n 0.830625 1175.2n 0.769125
-+ 1275n 0.769125 1275.2n 0.707625
-+ 1375n 0.707625 1375.2n 0.646125
-+ 1475n 0.646125 1475.2n 0.584625
-+ 1575n 0.584625 1575.2n 0.523125
-+ 1675n 0.523125 1675.2n 0.461625
-+ 1775n 0.461625 1775.2n 0.400125
++ 275n 0.60000 275.2n 0.36880
++ 375n 0.36880 375.2n 0.48510
++ 475n 0.48510 475.2n 0.49980
++ 575n 0.49980 575.2n 0.52295
++ 675n 0.52295 675.2n 0.55615
++ 775n 0.55615 775.2n 0.59300
++ 875n 0.59300 875.2n 0.60730
++ 975n 0.60730 975.2n 0.73495
++ 1075n 0.73495 1075.2n 0.82790
++ 1175n 0.82790 1175.2n 0.74745
++ 1275n 0.74745 1275.2n 0.71705
++ 1375n 0.71705 1375.2n 0.70460
++ 1475n 0.70460 1475.2n 0.67370
++ 1575n 0.67370 1575.2n 0.57695
++ 1675n 0.57695 1675.2n 0.46490
++ 1775n 0.46490 1775.2n 0.39705
 + )
 Vinn vinn_src 0 pwl(0 0.6
-+ 275n 0.600000 275.2n 0.830625
-+ 375n 0.830625 375.2n 0.769125
-+ 475n 0.769125 475.2n 0.707625
-+ 575n 0.707625 575.2n 0.646125
-+ 675n 0.646125 675.2n 0.584625
-+ 775n 0.584625 775.2n 0.523125
-+ 875n 0.523125 875.2n 0.461625
-+ 975n 0.461625 975.2n 0.400125
-+ 1075n 0.400125 1075.2n 0.369375
-+ 1175n 0.369375 1175.2n 0.430875
-+ 1275n 0.430875 1275.2n 0.492375
-+ 1375n 0.492375 1375.2n 0.553875
-+ 1475n 0.553875 1475.2n 0.615375
-+ 1575n 0.615375 1575.2n 0.676875
-+ 1675n 0.676875 1675.2n 0.738375
-+ 1775n 0.738375 1775.2n 0.799875
++ 275n 0.60000 275.2n 0.83120
++ 375n 0.83120 375.2n 0.71490
++ 475n 0.71490 475.2n 0.70020
++ 575n 0.70020 575.2n 0.67705
++ 675n 0.67705 675.2n 0.64385
++ 775n 0.64385 775.2n 0.60700
++ 875n 0.60700 875.2n 0.59270
++ 975n 0.59270 975.2n 0.46505
++ 1075n 0.46505 1075.2n 0.37210
++ 1175n 0.37210 1175.2n 0.45255
++ 1275n 0.45255 1275.2n 0.48295
++ 1375n 0.48295 1375.2n 0.49540
++ 1475n 0.49540 1475.2n 0.52630
++ 1575n 0.52630 1575.2n 0.62305
++ 1675n 0.62305 1675.2n 0.73510
++ 1775n 0.73510 1775.2n 0.80295
 + )
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
