@@ -11,7 +11,7 @@ Rrefn vrefn_src vrefn 10
 Rcm vcm_src vcm 10
 
 * six 10 MHz cycles for the common-mode loop to settle, then four conversions whose
-* amplify phases last 250 ns, so the residue 200 ns into p2 stands for the settled value
+* amplify phases last 150 ns, so the residue 120 ns into p2 stands for the settled value
 Vclk clk_src 0 pwl(0 {vdd}
 + 50n {vdd} 50.2n 0
 + 100n 0 100.2n {vdd}
@@ -26,22 +26,22 @@ Vclk clk_src 0 pwl(0 {vdd}
 + 550n {vdd} 550.2n 0
 + 600n 0 600.2n {vdd}
 + 650n {vdd} 650.2n 0
-+ 900n 0 900.2n {vdd}
-+ 950n {vdd} 950.2n 0
++ 800n 0 800.2n {vdd}
++ 850n {vdd} 850.2n 0
++ 1000n 0 1000.2n {vdd}
++ 1050n {vdd} 1050.2n 0
 + 1200n 0 1200.2n {vdd}
 + 1250n {vdd} 1250.2n 0
-+ 1500n 0 1500.2n {vdd}
-+ 1550n {vdd} 1550.2n 0
-+ 1800n 0 1800.2n {vdd}
++ 1400n 0 1400.2n {vdd}
 + )
 Rclk clk_src clk 50
 
 * residues of +0.5 V and -0.5 V in the plain mode, then +0.5 V and -0.5 V in the shifted mode
-Vinp vinp_src 0 pwl(0 0.6 575n 0.6 575.2n 0.85 875n 0.85 875.2n 0.35 1175n 0.35 1175.2n 0.474750 1475n 0.474750 1475.2n 0.35)
-Vinn vinn_src 0 pwl(0 0.6 575n 0.6 575.2n 0.35 875n 0.35 875.2n 0.85 1175n 0.85 1175.2n 0.725250 1475n 0.725250 1475.2n 0.85)
+Vinp vinp_src 0 pwl(0 0.6 575n 0.6 575.2n 0.85 775n 0.85 775.2n 0.35 975n 0.35 975.2n 0.474750 1175n 0.474750 1175.2n 0.35)
+Vinn vinn_src 0 pwl(0 0.6 575n 0.6 575.2n 0.35 775n 0.35 775.2n 0.85 975n 0.85 975.2n 0.725250 1175n 0.725250 1175.2n 0.85)
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
-Vmode mode_src 0 pwl(0 0 1175n 0 1175.2n {vdd})
+Vmode mode_src 0 pwl(0 0 975n 0 975.2n {vdd})
 Rmode mode_src mode 50
 
 xphase clk p1 p1b p1e p1eb p2 p2b vdd 0 phasegen
@@ -65,7 +65,7 @@ xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 
 .control
 set num_threads=1
-tran 0.5n 1810n
+tran 1n 1410n
 
 * OTA differentials at the end of each sampling phase before a long amplify phase
 let outdiff = v(resp)-v(resn)
@@ -73,7 +73,7 @@ let firstdiff = v(xhalf.xmdac.o1p)-v(xhalf.xmdac.o1n)
 let out_p1 = vector(4)
 let stage1_p1 = vector(4)
 let index = 0
-foreach when 647n 947n 1247n 1547n
+foreach when 647n 847n 1047n 1247n
   meas tran out_end find outdiff at=$when
   meas tran first_end find firstdiff at=$when
   let out_p1[index] = abs(out_end)
