@@ -48,14 +48,21 @@ def half_words(waves, pairs, high, half, vref):
     return inputs, codes.words(dac_codes, residues, vref), list(modes)
 
 
-def gain_error(inputs, dac_codes, residues, vref):
-    """Residue gain against the ideal 4 vin - c Vref, less one; an offset is fitted beside it."""
-    ideal = 4 * np.asarray(inputs, dtype=float) - np.asarray(dac_codes, dtype=float) * vref
+def gain_errors(inputs, dac_codes, residues, vref):
+    """Residue gain on the input and on the DAC's reference, each less one.
+
+    The residue is fitted as g 4 vin - h c Vref plus an offset. g is the interstage gain; h holds
+    what the DAC's reference charge gives, which the trim's segment offsets take up.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    dac = np.asarray(dac_codes, dtype=float) * vref
     residues = np.asarray(residues, dtype=float)
-    if ideal.size < 3 or np.ptp(ideal) < 0.1 * vref:
-        raise codes.CodeError("a residue gain needs at least three conversions spread over the residue range")
-    gain, _ = np.polyfit(ideal, residues, 1)
-    return float(gain - 1)
+    ideal = 4 * inputs - dac
+    if ideal.size < 4 or np.ptp(ideal) < 0.1 * vref or np.ptp(dac) == 0:
+        raise codes.CodeError("a residue gain needs at least four conversions over the residue range and two codes")
+    basis = np.column_stack([4 * inputs, -dac, np.ones_like(inputs)])
+    (gain, dac_gain, _), *_ = np.linalg.lstsq(basis, residues, rcond=None)
+    return float(gain - 1), float(dac_gain - 1)
 
 
 def measure(waves, settle=40e-9, skip=2):
@@ -65,7 +72,7 @@ def measure(waves, settle=40e-9, skip=2):
     if not 0.4 < vref < 0.6:
         raise waveform.WaveformError(f"on-chip reference of {vref:.4f} V is no reference")
     figures = {"conversions": len(pairs), "vref_onchip_mv": vref * 1e3}
-    errors, gain_errors = [], []
+    errors, worst_gains = [], []
     for half in HALVES:
         inputs, dac_codes, modes, residues = half_conversions(waves, pairs, high, half)
         if all(modes) or not any(modes):
@@ -76,11 +83,12 @@ def measure(waves, settle=40e-9, skip=2):
         errors.append(error)
         for shifted, name in ((False, "plain"), (True, "shifted")):
             chosen = modes == shifted
-            gain = 100 * gain_error(inputs[chosen], dac_codes[chosen], residues[chosen], vref)
-            figures[f"gain_error_{half}_{name}_pct"] = gain
-            gain_errors.append(abs(gain))
+            gain, dac_gain = gain_errors(inputs[chosen], dac_codes[chosen], residues[chosen], vref)
+            figures[f"gain_error_{half}_{name}_pct"] = 100 * gain
+            figures[f"dac_gain_error_{half}_{name}_pct"] = 100 * dac_gain
+            worst_gains.append(abs(100 * gain))
     figures["error_lsb"] = max(errors)
-    figures["gain_error_pct"] = max(gain_errors)
+    figures["gain_error_pct"] = max(worst_gains)
     return figures
 
 

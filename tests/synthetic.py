@@ -18,14 +18,15 @@ def phases(time, period=PERIOD, high=48e-9, lead=0.5e-9, gap=1e-9):
     return p1e * VDD, p1 * VDD, p2 * VDD
 
 
-def ideal_residue(vin, shifted):
+def ideal_residue(vin, shifted, dac_gain=1.0):
     thresholds = SHIFTED_THRESHOLDS if shifted else PLAIN_THRESHOLDS
     count = int(np.sum(vin > thresholds))
     code = (-3.0 if count == 0 else count - 2.5) if shifted else count - 3.0
-    return count, 4 * vin - code * VREF
+    return count, 4 * vin - code * VREF * dac_gain
 
 
-def stage(conversions=32, mode_change=17, shift_b=0.0, gain_b=1.0, frequency=345e3, step=0.1e-9, tau=3e-9):
+def stage(conversions=32, mode_change=17, shift_b=0.0, gain_b=1.0, dac_gain_b=1.0, frequency=345e3, step=0.1e-9,
+          tau=3e-9):
     """Both halves converting a sine; half b's residue carries a gain and a shifted-mode offset."""
     time = np.arange(0, conversions * PERIOD, step)
     p1e, p1, p2 = phases(time)
@@ -39,7 +40,8 @@ def stage(conversions=32, mode_change=17, shift_b=0.0, gain_b=1.0, frequency=345
             start = index * PERIOD
             sample = start + 48e-9 - 0.5e-9
             shifted = (index < mode_change) == (half == "b")
-            count, value = ideal_residue(0.48 * np.sin(2 * np.pi * frequency * sample), shifted)
+            count, value = ideal_residue(0.48 * np.sin(2 * np.pi * frequency * sample), shifted,
+                                         dac_gain_b if half == "b" else 1.0)
             if half == "b":
                 value = value * gain_b + shift_b * shifted
             amplify = (time >= start + 49e-9) & (time < start + PERIOD)

@@ -123,6 +123,14 @@ def test_worst_gain_in_either_order(tmp_path):
     assert figures["gain_error_pct"] == pytest.approx(1.0, abs=0.05)
 
 
+def test_dac_reference_error_is_not_interstage_gain(tmp_path):
+    figures = run(tmp_path, dac_gain_b=1.01)
+    assert figures["dac_gain_error_b_plain_pct"] == pytest.approx(1.0, abs=0.05)
+    assert figures["dac_gain_error_b_shifted_pct"] == pytest.approx(1.0, abs=0.05)
+    assert abs(figures["dac_gain_error_a_plain_pct"]) < 0.05
+    assert figures["gain_error_pct"] < 0.05
+
+
 def test_interstage_gain_needs_conversions_in_each_mode(tmp_path):
     # two conversions in the plain mode after the first two are skipped
     with pytest.raises(codes.CodeError, match="residue gain"):
