@@ -1,4 +1,5 @@
 haysplit common-mode loop start from either rail, one half converting a zero input
+.param vdd=1.2
 
 .include ../spice/half.sp
 .param sense_at_vdd=0

@@ -1,4 +1,5 @@
 Comparator offset at the outer shifted and the zero threshold, and decision time
+.param vdd=1.2
 .options num_threads=1
 
 * supply

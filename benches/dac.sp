@@ -1,4 +1,5 @@
 reference switch settling in p2, both modes
+.param vdd=1.2
 * Set rshunt so that the operating point converges at ss, 0 C. Its 1 Tohm per node is negligible over this run.
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 

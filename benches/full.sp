@@ -1,6 +1,7 @@
 haysplit whole stage on transistors, both halves in both modes
 
 .include ../spice/haysplit.sp
+.param vdd=1.2
 
 * supply and bench references through 10 ohm
 Vsupply vdd 0 {vdd}

@@ -1,4 +1,5 @@
 Amplify-loop phase margin, Middlebrook double injection at the OTA inputs
+.param vdd=1.2
 .param vod=0
 .options num_threads=1 gmin=1e-16
 .include amplify.inc

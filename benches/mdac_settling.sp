@@ -2,6 +2,7 @@ haysplit MDAC of one half alone: residue settling after the largest steps, long 
 
 .include ../spice/mdac.sp
 .include ../build/xschem/bias.spice
+.param vdd=1.2
 
 Vsupply vdd 0 {vdd}
 Vrefp vrefp_src 0 0.85

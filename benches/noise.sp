@@ -1,4 +1,5 @@
 Amplify-phase noise of one half, referred to the stage input and combined for both halves
+.param vdd=1.2
 .param vod=0
 .options num_threads=1 gmin=1e-16
 .include amplify.inc

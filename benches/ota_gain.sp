@@ -1,4 +1,5 @@
 OTA open-loop gain across the output range, amplify loop closed at DC
+.param vdd=1.2
 .param vod=0
 .options num_threads=1 gmin=1e-16
 .include amplify.inc

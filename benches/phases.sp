@@ -1,4 +1,5 @@
 phase generator timing into its estimated loads
+.param vdd=1.2
 .options num_threads=1 method=gear reltol=1e-4
 
 * supply and clock

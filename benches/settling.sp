@@ -1,6 +1,7 @@
 haysplit residue settling after the largest steps, one half with long amplify phases
 
 .include ../spice/half.sp
+.param vdd=1.2
 
 Vsupply vdd 0 {vdd}
 Vrefp vrefp_src 0 0.85

@@ -1,4 +1,5 @@
 Bias start-up from a 100 us supply ramp and from the zero-current state, both OTAs as loads
+.param vdd=1.2
 .options num_threads=1
 
 * Two copies of the bias cell and its loads in one run. The ramp copy sees its supply rise

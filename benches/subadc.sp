@@ -1,4 +1,5 @@
 Sub-ADC thresholds in both modes, reference settling after a mode change, supply current
+.param vdd=1.2
 .options num_threads=1
 .include $ROOT/spice/subadc.sp
 

@@ -1,4 +1,5 @@
 bootstrap and reference switch on-resistance
+.param vdd=1.2
 .options num_threads=1 method=gear reltol=1e-4
 
 * supplies and clock
