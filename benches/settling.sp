@@ -59,10 +59,12 @@ xcln cln 0 cap_cmim w=14.09u l=14.09u
 xclp2 clp 0 cap_cmim w=4.4u l=4.4u
 xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 
-* 10 Gohm on every node gives the switched-capacitor nodes a DC path for the operating point,
-* and the CMFB sense node starts near its settled level rather than wherever that path leaves it
+* 10 Gohm on every node gives the switched-capacitor nodes a DC path for the operating point.
+* The CMFB sense node has none, so it is set at 0.43 V, just above vcmref at every corner: the
+* outputs then start low and Newton's method converges, where 0.39 V left ss, 0 C to ngspice's
+* transient fallback. The six warm-up cycles bring the common mode in.
 .options rshunt=1e10 reltol=1e-4
-.ic v(xhalf.xmdac.sense)=0.39
+.ic v(xhalf.xmdac.sense)=0.43
 
 .control
 set num_threads=1
