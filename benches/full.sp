@@ -97,11 +97,12 @@ xcan2 can 0 cap_cmim w=4.4u l=4.4u
 xcbp2 cbp 0 cap_cmim w=4.4u l=4.4u
 xcbn2 cbn 0 cap_cmim w=4.4u l=4.4u
 
-* 10 Gohm on every node gives the switched-capacitor nodes a DC path for the operating point,
-* and each CMFB sense node starts near its settled level rather than wherever that path leaves it.
+* 10 Gohm on every node gives the switched-capacitor nodes a DC path for the operating point.
+* The CMFB sense nodes have none, so they are set at 0.43 V, just above vcmref at every corner,
+* where Newton's method converges (0.39 V left ss, 0 C to ngspice's transient fallback).
 * reltol of 1e-3 holds the residue to 0.5 mV, a tenth of a backend LSB.
 .options rshunt=1e10 reltol=1e-3
-.ic v(xdut.xa.xmdac.sense)=0.39 v(xdut.xb.xmdac.sense)=0.39
+.ic v(xdut.xa.xmdac.sense)=0.43 v(xdut.xb.xmdac.sense)=0.43
 
 .control
 set num_threads=1

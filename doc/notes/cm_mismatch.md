@@ -13,9 +13,10 @@ sense node in turn sits where `MC` carries the current that balances the OTA's l
 `vcmref` is the gate of its replica in `bias`. Every threshold mismatch between `MC` and its
 replica (4u/1u each, 2.8 mV sigma for the pair), and each mismatch that changes the current `MC`
 must carry (the `MD` diode against the OTA loads, the output sinks against the tail), appears
-at the output common mode without attenuation. Sample 1 draws about 2.5 sigma of that sum.
+at the output common mode without attenuation.
 
-The differential residue does not see it, since the next stage samples differentially and the
-OTA stays linear over +-0.6 V about a common mode 11 mV off. The row is held at the nominal
+The differential residue does not see it directly, since the next stage samples differentially.
+The cost is 11 mV of the output stage's headroom at one end of the swing, which we did not run
+separately. The row is held at the nominal
 corners, where the static part is 1.8 to 5.6 mV. A larger `MC` and replica would shrink the
 spread if a later stage needs a tighter common mode.
