@@ -114,7 +114,3 @@ C {lab_pin.sym} 1070 1040 0 0 {name=l63 lab=in}
 C {lab_pin.sym} 1070 1100 0 0 {name=l64 lab=out7}
 C {lab_pin.sym} 1030 1070 0 0 {name=l65 lab=gate}
 C {lab_pin.sym} 1070 1070 0 0 {name=l66 lab=vss}
-T {gate node wiring, about 5 fF} 0 1160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1240 0 0 {name=CWG model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1210 0 0 {name=l67 lab=gate}
-C {lab_pin.sym} 0 1270 0 0 {name=l68 lab=vss}

@@ -91,10 +91,3 @@ C {lab_pin.sym} 800 330 0 0 {name=l38 lab=qan}
 C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CQBN model=cap_cmim w=4.95e-6 l=4.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l39 lab=topn}
 C {lab_pin.sym} 900 330 0 0 {name=l40 lab=qbn}
-T {summing-node wiring, about 20 fF per side, 3.6 um square} 1050 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=CWP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l41 lab=topp}
-C {lab_pin.sym} 1100 30 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=CWN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 270 0 0 {name=l43 lab=topn}
-C {lab_pin.sym} 1100 330 0 0 {name=l44 lab=vss}

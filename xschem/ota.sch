@@ -154,18 +154,3 @@ T {1.3 kohm nulling resistor: zero above the crossover} 60 1300 0 0 0.22 0.22 {}
 C {sg13g2_pr/rppd.sym} 420 1340 0 0 {name=RZN w=1e-6 l=4.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1310 0 0 {name=l91 lab=o1n}
 C {lab_pin.sym} 420 1370 0 0 {name=l92 lab=zn}
-T {estimated wire loads} 0 1500 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CWO1P model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l93 lab=o1p}
-C {lab_pin.sym} 0 1630 0 0 {name=l94 lab=vss}
-T {5 fF on each first-stage output} 60 1560 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1600 0 0 {name=CWO1N model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 0 {name=l95 lab=o1n}
-C {lab_pin.sym} 420 1630 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 840 1600 0 0 {name=CWOP model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 1570 0 0 {name=l97 lab=outp}
-C {lab_pin.sym} 840 1630 0 0 {name=l98 lab=vss}
-T {10 fF on each output} 900 1560 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1600 0 0 {name=CWON model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1570 0 0 {name=l99 lab=outn}
-C {lab_pin.sym} 1260 1630 0 0 {name=l100 lab=vss}

@@ -1,0 +1,195 @@
+# One half's MDAC on the kit's PCells and standard cells, written to one GDS
+import os
+import sys
+
+KLAYOUT_PYTHON = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KLAYOUT_PYTHON, KLAYOUT_PYTHON + "/pycell4klayout-api/source/python"]
+import pya
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+STDCELL_GDS = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+layout = pya.Layout()
+layout.dbu = 0.001
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0),
+    "nwell": (31, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0),
+    "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+    "tv1": (125, 0), "tm1": (126, 0), "extblock": (111, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+# drawing primitives, in um
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(cell, name, x1, y1, x2, y2, width=0.2):
+    """Straight wire, horizontal or vertical, with square ends half a width past its points."""
+    h = width / 2
+    box(cell, name, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+
+
+def via(cell, x, y, bottom, top):
+    """Via stack from metal bottom to metal top, with pads that meet every minimum area."""
+    lo, hi = METALS.index(bottom), METALS.index(top)
+    for i in range(lo, hi):
+        lower, upper = METALS[i], METALS[i + 1]
+        if upper == "tm1":
+            box(cell, "tv1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            box(cell, "m5", x - 0.41, y - 0.41, x + 0.41, y + 0.41)
+            box(cell, "tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+            continue
+        box(cell, "v%d" % (i + 1), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (lower, upper):
+            box(cell, metal, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(layout.layer(LAYERS[name][0], 25)).insert(pya.DText(text, x, y))
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    if cell is None:
+        raise RuntimeError("PCell %s refused %s" % (name, params))
+    return cell
+
+
+def place(parent, child, x, y, rotation=0, mirror=False):
+    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, mirror, x, y)))
+
+
+# capacitor array
+HALF, QUARTER = 7.02, 4.95
+CHANNEL = 3.6          # bottom-plate wires between columns, on Metal4
+PLATE = HALF + 1.2     # Metal5 around a half unit
+ROW_GAP = 1.0
+SPINE_GAP = 5.2        # a summing-node spine between the array and the dummy row
+PITCH_X = PLATE + CHANNEL
+PITCH_Y = PLATE + ROW_GAP
+ROWS, COLUMNS = 5, 4
+
+# point-symmetric pairs about the array's centre: (row, column) and (4 - row, 3 - column)
+ASSIGN = {}
+for side, (left, right) in (("p", (0, 3)), ("n", (1, 2))):
+    for row, names in enumerate((("cf", "cf"), ("u1a", "u1b"), ("qa", "qb"), ("u2a", "u2b"), ("u3a", "u3b"))):
+        first, second = names
+        ASSIGN[(row, left)] = first + side
+        ASSIGN[(ROWS - 1 - row, right)] = second + side
+
+
+def unit_origin(row, column):
+    """Lower-left corner of the MIM of a half unit; rows -1 and ROWS are dummies."""
+    x = column * PITCH_X
+    y = row * PITCH_Y
+    if row < 0:
+        y -= SPINE_GAP
+    if row >= ROWS:
+        y += SPINE_GAP
+    return x, y
+
+
+def draw_capdac():
+    cell = layout.create_cell("capdac")
+    half = pcell("cmim", w="7.02u", l="7.02u")
+    quarter = pcell("cmim", w="4.95u", l="4.95u")
+    top_stripes = {"p": [], "n": []}
+    cf_ends = {}
+
+    # active units, each with its bottom-plate wire in the channel to its left
+    for (row, column), net in ASSIGN.items():
+        x, y = unit_origin(row, column)
+        if net.startswith("q"):
+            offset = (HALF - QUARTER) / 2
+            place(cell, quarter, x + offset, y + offset)
+            box(cell, "m5", x - 0.6, y - 0.6, x + HALF + 0.6, y + HALF + 0.6)
+        else:
+            place(cell, half, x, y)
+        side = net[-1]
+        track = x - 0.6 - CHANNEL + 0.5 + row * 0.62
+        tab_y = y + HALF / 2
+        box(cell, "m5", track - 0.19, tab_y - 0.5, x, tab_y + 0.5)
+        via(cell, track, tab_y, "m4", "m5")
+        end = unit_origin(-1, 0)[1] - 3.0 if side == "p" else unit_origin(ROWS, 0)[1] + HALF + 3.0
+        if net.startswith("cf"):
+            end += -1.0 if side == "p" else 1.0
+            cf_ends.setdefault(side, []).append((track, end))
+        wire(cell, "m4", track, tab_y, track, end)
+        label(cell, "m4", net, track, end)
+        top_stripes[side].append(column)
+
+    # the two halves of Cf joined on Metal3 past the other wires' ends
+    for ends in cf_ends.values():
+        (x1, y), (x2, _) = ends
+        wire(cell, "m3", x1, y, x2, y)
+        via(cell, x1, y, "m3", "m4")
+        via(cell, x2, y, "m3", "m4")
+
+    # top plates: a narrow TopMetal1 stripe down each column, p joined above the array and n below it
+    inset = 0.36
+    column_bottom = -0.6
+    column_top = unit_origin(ROWS - 1, 0)[1] + HALF + 0.6
+    spine_top = column_top + 1.64 + 0.5
+    spine_bottom = column_bottom - 1.64 - 0.5
+    left = unit_origin(0, -1)[0] - 3.0
+    right = unit_origin(0, COLUMNS)[0] + HALF + 3.0
+    for side, columns in top_stripes.items():
+        for column in set(columns):
+            middle = unit_origin(0, column)[0] + HALF / 2
+            if side == "p":
+                box(cell, "tm1", middle - 0.82, column_bottom, middle + 0.82, spine_top)
+            else:
+                box(cell, "tm1", middle - 0.82, spine_bottom, middle + 0.82, column_top)
+    box(cell, "tm1", left, spine_top, right, spine_top + 1.64)
+    box(cell, "tm1", left, spine_bottom - 1.64, right, spine_bottom)
+    label(cell, "tm1", "topp", left + 1, spine_top + 0.82)
+    label(cell, "tm1", "topn", left + 1, spine_bottom - 0.82)
+
+    # dummy ring on vss: Metal5 joined all round, each top plate tied down outside its MIM
+    ring = [(row, column) for row in range(-1, ROWS + 1) for column in range(-1, COLUMNS + 1)
+            if row in (-1, ROWS) or column in (-1, COLUMNS)]
+    for row, column in ring:
+        x, y = unit_origin(row, column)
+        place(cell, half, x, y)
+        if row == -1:
+            box(cell, "m5", x - 0.6, y - 2.6, x + HALF + 0.6, y)
+            box(cell, "tm1", x + inset, y - 2.4, x + HALF - inset, y + 1)
+            for i in range(5):
+                box(cell, "tv1", x + 1 + i * 1.2, y - 1.8, x + 1.42 + i * 1.2, y - 1.38)
+        elif row == ROWS:
+            box(cell, "m5", x - 0.6, y + HALF, x + HALF + 0.6, y + HALF + 2.6)
+            box(cell, "tm1", x + inset, y + HALF - 1, x + HALF - inset, y + HALF + 2.4)
+            for i in range(5):
+                box(cell, "tv1", x + 1 + i * 1.2, y + HALF + 1.38, x + 1.42 + i * 1.2, y + HALF + 1.8)
+        else:
+            outer = -1 if column == -1 else 1
+            edge = x if outer < 0 else x + HALF
+            box(cell, "m5", edge, y - 0.6, edge + outer * 2.6, y + HALF + 0.6)
+            box(cell, "tm1", edge - outer * 1, y + inset, edge + outer * 2.4, y + HALF - inset)
+            for i in range(5):
+                tx = edge + outer * 1.59
+                box(cell, "tv1", tx - 0.21, y + 1 + i * 1.2, tx + 0.21, y + 1.42 + i * 1.2)
+    for row, column in ring:
+        x, y = unit_origin(row, column)
+        if column + 1 <= COLUMNS and (row, column + 1) in ring:
+            box(cell, "m5", x + HALF, y - 0.6, x + PITCH_X, y + 0.6)
+        if (row + 1, column) in ring:
+            box(cell, "m5", x - 0.6 - (2.0 if column == -1 else 0), y, x + 0.6 - (2.0 if column == -1 else 0), unit_origin(row + 1, column)[1])
+    x, y = unit_origin(-1, -1)
+    label(cell, "m5", "vss", x, y - 1)
+    return cell
+
+
+def write(path):
+    draw_capdac()
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(path, options)
+
+
+if __name__ == "__main__":
+    write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/mdac.gds")
