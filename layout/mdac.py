@@ -63,6 +63,148 @@ def place(parent, child, x, y, rotation=0, mirror=False):
     parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, mirror, x, y)))
 
 
+# transistors: a PCell with its gate bar and straps, terminals lifted to Metal3
+class Device:
+    """A MOS PCell wrapped with a gate bar below it and source and drain straps on Metal2.
+
+    Each terminal ends in a Metal3 pad; gate, source and drain pads sit at distinct x, so that
+    straight Metal3 wires can leave all three in the same direction.
+    """
+
+    cache = {}
+
+    def __init__(self, kind, w, l, ng):
+        key = (kind, w, l, ng)
+        if key not in Device.cache:
+            Device.cache[key] = self.build(kind, w, l, ng)
+        self.cell, self.terminals, self.extent = Device.cache[key]
+        self.kind = kind
+
+    @staticmethod
+    def build(kind, w, l, ng):
+        device = pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
+        name = "%s_w%g_l%g_ng%d" % (kind, w, l, ng)
+        cell = layout.create_cell(name.replace(".", "p"))
+        place(cell, device, 0, 0)
+        shapes = {}
+        for key in ("m1", "poly", "activ"):
+            boxes = {(round(b.left, 3), round(b.right, 3)): b for b in
+                     (shape.dbbox() for shape in device.shapes(layer[key]).each())}
+            shapes[key] = sorted(boxes.values(), key=lambda b: b.left)
+        stripes = shapes["m1"]
+        fingers = [b for b in shapes["poly"]]
+        height = max(b.top for b in shapes["activ"])
+        centres = [b.center().x for b in stripes]
+        sources, drains = centres[0::2], centres[1::2]
+        left, right = centres[0], centres[-1]
+
+        # gate bar under the channel
+        gates = [b.center().x for b in fingers]
+        box(cell, "poly", min(fingers[0].left, gates[0] - 0.15), -0.58,
+            max(fingers[-1].right, gates[-1] + 0.15), -0.18)
+        for finger, x in zip(fingers, gates):
+            if finger.bottom > -0.18:
+                box(cell, "poly", finger.left, -0.18, finger.right, finger.bottom)
+            box(cell, "poly", x - 0.15, -0.58, x + 0.15, -0.18)
+            box(cell, "cont", x - 0.08, -0.51, x + 0.08, -0.35)
+        gate_x = left - 1.2
+        box(cell, "m1", gate_x - 0.19, -0.58, gates[-1] + 0.15, -0.28)
+        via(cell, gate_x, -0.43, "m1", "m3")
+
+        # source strap through the middle, drain strap above it
+        source_y = max(height / 2, 0.21)
+        drain_y = max(source_y + 0.59, height - 0.3)
+        for x in sources:
+            box(cell, "v1", x - 0.095, source_y - 0.095, x + 0.095, source_y + 0.095)
+            box(cell, "m1", x - 0.105, source_y - 0.145, x + 0.105, source_y + 0.145)
+        for x in drains:
+            box(cell, "m1", x - 0.08, height - 0.1, x + 0.08, drain_y + 0.145)
+            box(cell, "v1", x - 0.095, drain_y - 0.095, x + 0.095, drain_y + 0.095)
+            box(cell, "m1", x - 0.105, drain_y - 0.145, x + 0.105, drain_y + 0.145)
+        source_x, drain_x = left - 0.6, right + 0.6
+        box(cell, "m2", source_x - 0.19, source_y - 0.19, sources[-1] + 0.145, source_y + 0.19)
+        box(cell, "m2", drains[0] - 0.145, drain_y - 0.19, drain_x + 0.19, drain_y + 0.19)
+        via(cell, source_x, source_y, "m2", "m3")
+        via(cell, drain_x, drain_y, "m2", "m3")
+        terminals = {"g": (gate_x, -0.43), "s": (source_x, source_y), "d": (drain_x, drain_y)}
+        extent = pya.DBox(gate_x - 0.4, -0.7, drain_x + 0.4, drain_y + 0.4)
+        return cell, terminals, extent
+
+
+class Tap:
+    """A substrate or well tap lifted to a Metal3 pad."""
+
+    def __init__(self, kind):
+        key = (kind,)
+        if key not in Device.cache:
+            tap = pcell(kind, w="1u", l="1u")
+            cell = layout.create_cell(kind + "_lifted")
+            place(cell, tap, 0, 0)
+            via(cell, 0.5, 0.5, "m1", "m3")
+            Device.cache[key] = (cell, {"b": (0.5, 0.5)}, pya.DBox(-0.3, -0.3, 1.3, 1.3))
+        self.cell, self.terminals, self.extent = Device.cache[key]
+        self.kind = kind
+
+
+class Row:
+    """Devices in a row facing a channel of Metal4 tracks; Metal3 wires join each pad to its track."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.pads = []         # (net, x, y)
+        self.bodies = []       # placed extents, for wells and taps
+
+    def add(self, part, x, y, nets, flip=False):
+        """Place part with its lower-left extent at x; flip turns it upside down, pads facing down."""
+        extent = part.extent
+        dx = x - extent.left
+        if flip:
+            trans = pya.DTrans(0, True, dx, y + extent.top)
+        else:
+            trans = pya.DTrans(0, False, dx, y - extent.bottom)
+        self.cell.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
+        for terminal, net in nets.items():
+            point = trans * pya.DPoint(*part.terminals[terminal])
+            self.pads.append((net, point.x, point.y))
+        placed = trans * extent
+        self.bodies.append((part, placed))
+        return placed
+
+
+class Channel:
+    """Horizontal Metal4 tracks, one a net, spanning the cell; ports are labelled at their left ends."""
+
+    def __init__(self, cell, nets, bottom, left, right, pitch=0.6):
+        self.cell = cell
+        self.y = {net: bottom + 0.3 + i * pitch for i, net in enumerate(nets)}
+        self.left, self.right = left, right
+        self.top = bottom + 0.3 + (len(nets) - 1) * pitch + 0.3
+        # tracks as wide as the via pads, so that two vias side by side leave no notch
+        for net, y in self.y.items():
+            wire(cell, "m4", left, y, right, y, 0.38)
+
+    def join(self, pads, metal="m3"):
+        """Metal3 from pads below the tracks; pads above use Metal5, so the two sets never meet."""
+        for net, x, y in pads:
+            track = self.y[net]
+            if metal == "m5":
+                via(self.cell, x, y, "m3", "m5")
+            wire(self.cell, metal, x, y, x, track)
+            via(self.cell, x, track, "m4", metal) if metal == "m5" else via(self.cell, x, track, "m3", "m4")
+
+    def label(self, ports, side="left"):
+        for net in ports:
+            label(self.cell, "m4", net, self.left + 0.1 if side == "left" else self.right - 0.1, self.y[net])
+
+
+def well(cell, placed, margin=0.6):
+    """NWell over placed extents."""
+    area = pya.DBox()
+    for body in placed:
+        area += body
+    box(cell, "nwell", area.left - margin, area.bottom - margin, area.right + margin, area.top + margin)
+
+
 # capacitor array
 HALF, QUARTER = 7.02, 4.95
 CHANNEL = 3.6          # bottom-plate wires between columns, on Metal4
@@ -184,8 +326,73 @@ def draw_capdac():
     return cell
 
 
+# bootstrapped switch
+def draw_bootstrap():
+    cell = layout.create_cell("bootstrap")
+    nmos = Row(cell)
+    x = 0
+    switches = [("ms%d" % i, dict(g="gate", d="in", s="out%d" % i)) for i in range(8)]
+    core = [
+        (Device("nmos", 0.8, 0.13, 1), dict(g="gate", d="in", s="bottom")),
+        (Device("nmos", 0.5, 0.13, 1), dict(g="ckb", d="bottom", s="vss")),
+        (Device("nmos", 0.5, 0.13, 1), dict(g="ck", d="lift", s="bottom")),
+        (Device("nmos", 1.0, 0.13, 1), dict(g="vdd", d="gate", s="tail")),
+        (Device("nmos", 1.0, 0.13, 1), dict(g="ckb", d="tail", s="vss")),
+    ]
+    switch = Device("nmos", 1.2, 0.13, 1)
+    row = [(Tap("ptap1"), dict(b="vss"))]
+    row += [(switch, nets) for _, nets in switches[:4]]
+    row += core[:2] + [(Tap("ptap1"), dict(b="vss"))] + core[2:]
+    row += [(switch, nets) for _, nets in switches[4:]]
+    row += [(Tap("ptap1"), dict(b="vss"))]
+    for part, nets in row:
+        x = nmos.add(part, x, 0, nets).right + 0.6
+    row_right = x
+    row_top = max(body.top for _, body in nmos.bodies)
+
+    nets = ["vss", "ck", "ckb", "vdd", "tail", "lift", "bottom", "gate", "in"] + ["out%d" % i for i in range(8)] + ["boost"]
+    channel = Channel(cell, nets, row_top + 0.4, 0, row_right)
+    pmos = Row(cell)
+    y = channel.top + 0.4
+    x = 1.0
+    boosted = []
+    for part, nets_ in ((Tap("ntap1"), dict(b="boost")),
+                        (Device("pmos", 0.5, 0.13, 1), dict(g="gate", d="vdd", s="boost")),
+                        (Device("pmos", 2.0, 0.13, 1), dict(g="lift", d="gate", s="boost"))):
+        body = pmos.add(part, x, y, nets_, flip=True)
+        boosted.append(body)
+        x = body.right + 0.6
+    well(cell, boosted)
+    x += 1.8 + 1.2
+    supplied = []
+    for part, nets_ in ((Device("pmos", 0.5, 0.13, 1), dict(g="ck", d="lift", s="vdd")),
+                        (Tap("ntap1"), dict(b="vdd"))):
+        body = pmos.add(part, x, y, nets_, flip=True)
+        supplied.append(body)
+        x = body.right + 0.6
+    well(cell, supplied)
+    channel.join(nmos.pads)
+    channel.join(pmos.pads, "m5")
+
+    # boost capacitor past the rows, joined to its two tracks
+    cap = pcell("cmim", w="13.5u", l="13.5u")
+    cap_x = row_right + 1.0
+    cap_y = channel.y["bottom"] - 2.0
+    place(cell, cap, cap_x, cap_y)
+    wire(cell, "m4", row_right, channel.y["bottom"], cap_x + 6, channel.y["bottom"])
+    via(cell, cap_x + 6, channel.y["bottom"], "m4", "m5")
+    island_x = cap_x + 13.5 + 0.6 + 0.21 + 0.82
+    boost_y = channel.y["boost"]
+    box(cell, "tm1", cap_x + 10, boost_y - 0.82, island_x + 0.82, boost_y + 0.82)
+    via(cell, island_x, channel.y["boost"], "m4", "tm1")
+    wire(cell, "m4", row_right, channel.y["boost"], island_x, channel.y["boost"])
+    channel.label(["in", "ck", "ckb", "vdd", "vss"] + ["out%d" % i for i in range(8)])
+    return cell
+
+
 def write(path):
     draw_capdac()
+    draw_bootstrap()
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(path, options)
