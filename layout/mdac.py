@@ -23,7 +23,12 @@ layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
 
 # drawing primitives, in um
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 def box(cell, name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
     cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -35,6 +40,7 @@ def wire(cell, name, x1, y1, x2, y2, width=0.2):
 
 def via(cell, x, y, bottom, top):
     """Via stack from metal bottom to metal top, with pads that meet every minimum area."""
+    x, y = snap(x), snap(y)
     lo, hi = METALS.index(bottom), METALS.index(top)
     for i in range(lo, hi):
         lower, upper = METALS[i], METALS[i + 1]
@@ -390,9 +396,173 @@ def draw_bootstrap():
     return cell
 
 
+# standard cells, with a Metal1 via spot on each pin that leaves room for a Metal2 wire up to the tracks
+# (pin: via x, via y, True for a via drawn across rather than along, Metal2 wire x)
+PINS = {
+    "sg13g2_inv_1": {"A": (0.4675, 1.685, False, 0.4675), "Y": (0.97, 2.8, False, 0.97)},
+    "sg13g2_nand2_1": {"B": (0.475, 1.685, False, 0.475), "A": (1.435, 1.685, False, 1.435),
+                       "Y": (0.96, 2.8, False, 0.96)},
+    "sg13g2_nor2_1": {"A": (0.515, 1.685, False, 0.515), "B": (1.4125, 1.685, False, 1.4125),
+                      "Y": (0.975, 0.9, False, 0.975)},
+    "sg13g2_and2_1": {"A": (0.44, 0.68, False, 0.44), "B": (0.975, 1.65, False, 0.975),
+                      "X": (2.1575, 2.8, False, 2.1575)},
+    "sg13g2_or2_1": {"B": (0.77, 2.25, True, 0.77), "A": (1.11, 1.765, True, 1.45),
+                     "X": (1.975, 2.8, False, 1.975)},
+    "sg13g2_nand3_1": {"C": (0.475, 1.6975, False, 0.475), "B": (1.03, 1.6975, False, 1.5),
+                       "A": (1.95, 1.6975, False, 1.95), "Y": (0.92, 2.8, False, 0.92)},
+    "sg13g2_dfrbp_1": {"D": (0.4275, 1.48, False, 0.4275), "RESET_B": (2.4475, 1.7375, False, 2.4475),
+                       "CLK": (6.72, 1.68, False, 6.72), "Q_N": (11.53, 2.5, False, 11.53),
+                       "Q": (13.455, 2.8, False, 13.455)},
+}
+STDCELL_HEIGHT = 3.78
+stdcells = {}
+
+
+def stdcell(name):
+    if name not in stdcells:
+        if not stdcells:
+            library = pya.Layout()
+            library.read(STDCELL_GDS)
+            stdcells["library"] = library
+        library = stdcells["library"]
+        cell = layout.create_cell(name)
+        cell.copy_tree(library.cell(name))
+        stdcells[name] = cell
+    return stdcells[name]
+
+
+class CellRow:
+    """Standard cells in a row, spaced apart, with rails, wells and implants drawn through the gaps."""
+
+    GAP = 0.8
+
+    def __init__(self, cell, x, y):
+        self.cell, self.x0, self.y, self.x = cell, x, y, x
+        self.pads = []       # (net, via x, via y, across, wire x)
+        self.gaps = []
+
+    def add(self, name, nets):
+        child = stdcell(name)
+        place(self.cell, child, self.x, self.y)
+        for pin, net in nets.items():
+            vx, vy, across, wx = PINS[name][pin]
+            self.pads.append((net, self.x + vx, self.y + vy, across, self.x + wx))
+        width = child.bbox().width() * layout.dbu - 0.48
+        self.x += width + self.GAP
+        self.gaps.append(self.x - self.GAP / 2)
+
+    def finish(self):
+        """Rails along the row; wells and implants only across the gaps, the cells keep their own."""
+        y = self.y
+        right = self.x - self.GAP
+        box(self.cell, "m1", self.x0, y - 0.22, right, y + 0.22)
+        box(self.cell, "m1", self.x0, y + 3.56, right, y + 4.0)
+        for middle in self.gaps[:-1]:
+            left, right_ = middle - self.GAP / 2, middle + self.GAP / 2
+            box(self.cell, "nwell", left, y + 1.75, right_, y + 4.17)
+            box(self.cell, "psd", left - 0.07, y - 0.18, right_ + 0.07, y + 0.18)
+            box(self.cell, "psd", left - 0.07, y + 1.76, right_ + 0.07, y + 3.6)
+        self.right = right
+
+
+def join_cells(channel, row, rails):
+    """Metal2 from each pin and from the rails up to the tracks; Metal3 pads of one net merged on a track."""
+    cell = channel.cell
+    spots = []
+    for net, vx, vy, across, wx in row.pads:
+        vx, vy, wx = snap(vx), snap(vy), snap(wx)
+        box(cell, "v1", vx - 0.095, vy - 0.095, vx + 0.095, vy + 0.095)
+        if across:
+            box(cell, "m1", vx - 0.145, vy - 0.105, vx + 0.145, vy + 0.105)
+            box(cell, "m2", min(vx, wx) - 0.145, vy - 0.1, max(vx, wx) + 0.1, vy + 0.1)
+        else:
+            box(cell, "m1", vx - 0.105, vy - 0.145, vx + 0.105, vy + 0.145)
+            if wx != vx:
+                box(cell, "m2", min(vx, wx) - 0.1, vy - 0.145, max(vx, wx) + 0.1, vy + 0.145)
+        spots.append((net, wx, vy))
+    for net, x, y in rails:
+        via(cell, x, y, "m1", "m2")
+        spots.append((net, x, y))
+    pads = {}
+    for net, x, y in spots:
+        track = channel.y[net]
+        box(cell, "m2", x - 0.1, y - 0.145, x + 0.1, track + 0.145)
+        box(cell, "v2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+        box(cell, "v3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+        pads.setdefault(track, []).append(x)
+    for track, xs in pads.items():
+        xs.sort()
+        start = xs[0]
+        for previous, x in zip(xs, xs[1:] + [None]):
+            if x is None or x - previous > 0.6:
+                box(cell, "m3", start - 0.19, track - 0.19, previous + 0.19, track + 0.19)
+                start = x
+
+
+# reference switches and their decode
+def draw_mdacswitch():
+    cell = layout.create_cell("mdacswitch")
+    bits = [("u1ap", "d3"), ("u2ap", "d2"), ("u3ap", "d1"), ("u1bp", "d4"), ("u2bp", "d5"), ("u3bp", "d6")]
+    row = CellRow(cell, 0, 0)
+    row.add("sg13g2_dfrbp_1", dict(Q="mode_q", Q_N="mode_qb", CLK="p1", D="mode", RESET_B="vdd"))
+    for plate, code in bits:
+        twin = plate[:-1] + "n"
+        row.add("sg13g2_nand2_1", dict(Y="gp_" + plate, A="p2", B=code))
+        row.add("sg13g2_nor2_1", dict(Y="gn_" + plate, A="p2b", B=code))
+        row.add("sg13g2_inv_1", dict(Y="gn_" + twin, A="gp_" + plate))
+        row.add("sg13g2_inv_1", dict(Y="gp_" + twin, A="gn_" + plate))
+    row.add("sg13g2_nand3_1", dict(Y="shift_n", A="p2", B="mode_q", C="d1"))
+    row.add("sg13g2_and2_1", dict(X="gn_qbp", A="shift_n", B="gp_qbp"))
+    row.add("sg13g2_or2_1", dict(X="gp_qbp", A="shift_n", B="gn_qbp"))
+    row.add("sg13g2_inv_1", dict(Y="gp_qbn", A="gn_qbp"))
+    row.add("sg13g2_inv_1", dict(Y="gn_qbn", A="gp_qbp"))
+    row.finish()
+
+    plates = [p for p, _ in bits] + [p[:-1] + "n" for p, _ in bits] + ["qap", "qbp", "qan", "qbn"]
+    gates = ["g%s_%s" % (kind, p) for p in plates for kind in "pn" if not p.startswith("qa")]
+    ports = ["d1", "d2", "d3", "d4", "d5", "d6", "mode", "p1", "p2", "p2b", "mode_q", "mode_qb"]
+    nets = ["vss", "vdd"] + ports + ["p1b", "shift_n"] + gates + ["vrefp", "vrefn"] + plates
+    channel = Channel(cell, nets, STDCELL_HEIGHT + 0.6, -0.5, row.right + 0.5)
+    rails = [("vss", row.gaps[0], 0), ("vdd", row.gaps[1], 3.78),
+             ("vss", row.gaps[-2], 0), ("vdd", row.gaps[-3], 3.78)]
+    join_cells(channel, row, rails)
+
+    # switches above the tracks: p-type in one well, n-type beside it
+    switches = Row(cell)
+    y = channel.top + 0.6
+    x = 0.0
+    pfet, nfet = Device("pmos", 5.0, 0.13, 1), Device("nmos", 2.5, 0.13, 1)
+    gate = {"qap": ("vss", "vss"), "qan": ("vdd", "vdd")}
+    bodies = []
+    for i, plate in enumerate(plates):
+        if i % 6 == 0:
+            bodies.append(switches.add(Tap("ntap1"), x, y, dict(b="vdd"), flip=True))
+            x = bodies[-1].right + 0.6
+        g = gate.get(plate, ("gp_" + plate, None))[0]
+        bodies.append(switches.add(pfet, x, y, dict(g=g, s="vrefp", d=plate), flip=True))
+        x = bodies[-1].right + 0.6
+    bodies.append(switches.add(Tap("ntap1"), x, y, dict(b="vdd"), flip=True))
+    well(cell, bodies)
+    x = bodies[-1].right + 0.6 + 1.2
+    for i, plate in enumerate(plates):
+        if i % 6 == 0:
+            x = switches.add(Tap("ptap1"), x, y, dict(b="vss"), flip=True).right + 0.6
+        g = gate.get(plate, (None, "gn_" + plate))[1]
+        x = switches.add(nfet, x, y, dict(g=g, s="vrefn", d=plate), flip=True).right + 0.6
+    switches.add(Tap("ptap1"), x, y, dict(b="vss"), flip=True)
+    right = max(body.right for _, body in switches.bodies) + 0.5
+    if right > channel.right:
+        for net, track in channel.y.items():
+            wire(cell, "m4", channel.right, track, right, track, 0.38)
+    channel.join(switches.pads, "m5")
+    channel.label(ports + ["p1b", "vrefp", "vrefn", "vdd", "vss"] + plates)
+    return cell
+
+
 def write(path):
     draw_capdac()
     draw_bootstrap()
+    draw_mdacswitch()
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(path, options)
