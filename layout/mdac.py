@@ -122,7 +122,7 @@ class Device:
         drain_y = max(source_y + 0.59, height - 0.3)
         for x in sources:
             box(cell, "v1", x - 0.095, source_y - 0.095, x + 0.095, source_y + 0.095)
-            box(cell, "m1", x - 0.105, source_y - 0.145, x + 0.105, source_y + 0.145)
+            box(cell, "m1", x - 0.105, source_y - 0.225, x + 0.105, source_y + 0.225)
         for x in drains:
             box(cell, "m1", x - 0.08, height - 0.1, x + 0.08, drain_y + 0.145)
             box(cell, "v1", x - 0.095, drain_y - 0.095, x + 0.095, drain_y + 0.095)
@@ -197,6 +197,19 @@ class Channel:
                 via(self.cell, x, y, "m3", "m5")
             wire(self.cell, metal, x, y, x, track)
             via(self.cell, x, track, "m4", metal) if metal == "m5" else via(self.cell, x, track, "m3", "m4")
+
+    def cap(self, w, x, top, bottom):
+        """A cap_cmim over the tracks at x: bottom plate down to its track, top plate through an island."""
+        low, high = sorted((self.y[top], self.y[bottom]))
+        y = (low + high) / 2 - w / 2
+        assert high - low <= w - 2.4, "tracks %s and %s too far apart for a %g um cap" % (top, bottom, w)
+        place(self.cell, pcell("cmim", w="%gu" % w, l="%gu" % w), x, y)
+        via(self.cell, x + w / 2, self.y[bottom], "m4", "m5")
+        island = x + w + 0.6 + 0.21 + 0.41
+        track = self.y[top]
+        box(self.cell, "tm1", x + w - 2.5, track - 0.82, island + 0.82, track + 0.82)
+        via(self.cell, island, track, "m4", "tm1")
+        return island + 0.82
 
     def label(self, ports, side="left"):
         for net in ports:
@@ -559,10 +572,51 @@ def draw_mdacswitch():
     return cell
 
 
+# common-mode feedback
+def draw_cmfb():
+    cell = layout.create_cell("cmfb")
+    devices = Row(cell)
+    x = 0
+    parts = [
+        (Tap("ptap1"), dict(b="vss")),
+        (Device("nmos", 0.3, 0.13, 1), dict(g="p1", d="sr", s="vcmref")),
+        (Device("nmos", 0.15, 0.13, 1), dict(g="p1b", d="sr", s="sr")),
+        (Device("nmos", 0.3, 0.13, 1), dict(g="p2", d="sense", s="sr")),
+        (Device("nmos", 0.15, 0.13, 1), dict(g="p2b", d="sense", s="sense")),
+        (Device("nmos", 4.0, 1.0, 1), dict(g="sense", d="xc", s="vss")),
+        (Device("nmos", 16.0, 0.5, 4), dict(g="vcasc", d="vcmfb", s="xc")),
+        (Tap("ptap1"), dict(b="vss")),
+    ]
+    for part, nets in parts:
+        x = devices.add(part, x, 0, nets).right + 0.6
+    x += 1.2
+    supplied = [devices.add(Device("pmos", 6.0, 0.5, 2), x, 0, dict(g="vcmfb", d="vcmfb", s="vdd"))]
+    supplied.append(devices.add(Tap("ntap1"), supplied[0].right + 0.6, 0, dict(b="vdd")))
+    well(cell, supplied)
+    row_right = supplied[-1].right + 0.6
+    row_top = max(body.top for _, body in devices.bodies)
+
+    nets = ["vss", "vdd", "p1", "p1b", "p2", "p2b", "vcmref", "vcasc", "vcmfb", "xc", "vcm",
+            "outp", "sense", "outn", "sp", "sr", "sn"]
+    caps_width = 5.16 + 6.32 * 2 + 5.16 + 28.28 + 5 * 4.5
+    channel = Channel(cell, nets, row_top + 0.4, 0, max(row_right, caps_width))
+    channel.join(devices.pads)
+
+    # capacitors over the tracks
+    x = 0.6
+    for w, top, bottom in ((5.16, "outp", "sense"), (5.16, "outn", "sense"), (6.32, "sp", "sr"),
+                           (6.32, "sn", "sr"), (28.28, "sense", "vss")):
+        x = channel.cap(w, x, top, bottom) + 1.64 + 0.6
+    channel.label(["outp", "outn", "vcm", "vcmfb", "p1", "p1b", "p2", "p2b", "vcmref", "vcasc",
+                   "sp", "sn", "sense", "vdd", "vss"])
+    return cell
+
+
 def write(path):
     draw_capdac()
     draw_bootstrap()
     draw_mdacswitch()
+    draw_cmfb()
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(path, options)
