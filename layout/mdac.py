@@ -152,6 +152,39 @@ class Tap:
         self.kind = kind
 
 
+class Resistor:
+    """An rppd cut into an even number of upright segments in series, both ends at the bottom.
+
+    The kit's LVS merges series segments, so a long resistor fits a row of short devices.
+    """
+
+    def __init__(self, w, length, segments):
+        key = ("rppd", w, length, segments)
+        if key not in Device.cache:
+            pieces = [snap(length / segments)] * (segments - 1)
+            pieces.append(round(length - sum(pieces), 3))
+            cell = layout.create_cell("rppd_w%g_l%g_s%d" % (w, length, segments))
+            pitch = w + 1.2
+            for i, piece in enumerate(pieces):
+                place(cell, pcell("rppd", w="%gu" % w, l="%gu" % piece, b=0), i * pitch, 0)
+            top = max(pieces)
+            for i in range(segments - 1):
+                x = i * pitch
+                if i % 2 == 0:
+                    box(cell, "m1", x + 0.02, pieces[i] + 0.13, x + pitch + w - 0.02, pieces[i] + 0.43)
+                    if pieces[i + 1] != pieces[i]:
+                        box(cell, "m1", x + pitch + 0.02, min(pieces[i], pieces[i + 1]) + 0.13,
+                            x + pitch + w - 0.02, max(pieces[i], pieces[i + 1]) + 0.43)
+                else:
+                    box(cell, "m1", x + 0.02, -0.43, x + pitch + w - 0.02, -0.13)
+            ends = {"a": (w / 2, -0.28), "b": ((segments - 1) * pitch + w / 2, -0.28)}
+            for x, y in ends.values():
+                via(cell, x, y, "m1", "m3")
+            extent = pya.DBox(-0.4, -0.7, (segments - 1) * pitch + w + 0.4, top + 0.8)
+            Device.cache[key] = (cell, ends, extent)
+        self.cell, self.terminals, self.extent = Device.cache[key]
+
+
 class Row:
     """Devices in a row facing a channel of Metal4 tracks; Metal3 wires join each pad to its track."""
 
@@ -160,14 +193,12 @@ class Row:
         self.pads = []         # (net, x, y)
         self.bodies = []       # placed extents, for wells and taps
 
-    def add(self, part, x, y, nets, flip=False):
-        """Place part with its lower-left extent at x; flip turns it upside down, pads facing down."""
-        extent = part.extent
-        dx = x - extent.left
-        if flip:
-            trans = pya.DTrans(0, True, dx, y + extent.top)
-        else:
-            trans = pya.DTrans(0, False, dx, y - extent.bottom)
+    def add(self, part, x, y, nets, flip=False, mirror=False):
+        """Place part with its lower-left extent at (x, y); flip turns it upside down, pads facing
+        down, and mirror turns it left for right."""
+        trans = pya.DTrans(2 if mirror else 0, flip != mirror, 0, 0)
+        extent = trans * part.extent
+        trans = pya.DTrans(x - extent.left, y - extent.bottom) * trans
         self.cell.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
         for terminal, net in nets.items():
             point = trans * pya.DPoint(*part.terminals[terminal])
@@ -612,11 +643,92 @@ def draw_cmfb():
     return cell
 
 
+# two-stage amplifier
+def draw_ota():
+    cell = layout.create_cell("ota")
+    lower = Row(cell)
+
+    # n-type row: bias on the left, the input quad in the middle, each side's devices mirrored
+    half = Device("nmos", 16.0, 0.4, 4)
+    cascode, sink = Device("nmos", 16.0, 0.3, 4), Device("nmos", 48.0, 0.5, 8)
+    ptap = Tap("ptap1")
+    dummy = dict(g="vss", d="vss", s="vss")
+    sides = {
+        "p": [(sink, dict(g="ibias", d="outp", s="vss")), (ptap, dict(b="vss")),
+              (cascode, dict(g="vbnc", d="o1p", s="x1p"))],
+        "n": [(sink, dict(g="ibias", d="outn", s="vss")), (ptap, dict(b="vss")),
+              (cascode, dict(g="vbnc", d="o1n", s="x1n"))],
+    }
+    a = dict(g="inp", d="x1p", s="tail")
+    b = dict(g="inn", d="x1n", s="tail")
+    parts = [
+        (ptap, dict(b="vss"), False),
+        (Device("nmos", 4.0, 0.5, 1), dict(g="ibias", d="vbpc", s="vss"), False),
+        (Device("nmos", 4.0, 0.5, 1), dict(g="ibias", d="vbp", s="vss"), False),
+        (Device("nmos", 8.0, 0.5, 2), dict(g="ibias", d="ibias", s="vss"), False),
+        (Device("nmos", 2.9, 0.3, 1), dict(g="vbnc", d="vbnc", s="yc"), False),
+        (Device("nmos", 48.0, 0.5, 8), dict(g="ibias", d="tail", s="vss"), False),
+    ]
+    parts += [(part, nets, False) for part, nets in sides["p"]]
+    parts += [(ptap, dict(b="vss"), False), (half, dummy, False), (half, a, False), (half, b, False),
+              (ptap, dict(b="vss"), False), (half, b, True), (half, a, True), (half, dummy, True), (ptap, dict(b="vss"), True)]
+    parts += [(part, nets, True) for part, nets in reversed(sides["n"])]
+    parts += [(ptap, dict(b="vss"), True)]
+    x = 0
+    for part, nets, mirror in parts:
+        x = lower.add(part, x, 0, nets, mirror=mirror).right + 0.6
+    lower_right = x
+    row_top = max(body.top for _, body in lower.bodies)
+
+    nets = ["vss", "ibias", "tail", "yc", "vbnc", "inp", "inn", "x1p", "x1n", "vbp", "vbpc", "xa",
+            "vcmfb", "y5p", "y5n", "o1p", "o1n", "zp", "zn", "outp", "outn", "vdd"]
+    channel = Channel(cell, nets, row_top + 0.4, -20.0, lower_right + 20.0)
+
+    # p-type row above the tracks, resistors on either side of its well
+    upper = Row(cell)
+    y = channel.top + 0.6
+    x = 0
+    x = upper.add(Resistor(0.5, 51.65, 8), x, y, dict(a="vdd", b="xa"), flip=True).right + 0.6
+    x = upper.add(Resistor(1.0, 4.73, 2), x, y, dict(a="o1p", b="zp"), flip=True).right + 1.0
+    load, cascode, driver = Device("pmos", 24.0, 0.5, 4), Device("pmos", 24.0, 0.25, 4), Device("pmos", 72.0, 0.2, 12)
+    ntap = Tap("ntap1")
+    sides = {
+        "p": [(ntap, dict(b="vdd")), (driver, dict(g="o1p", d="outp", s="vdd")),
+              (load, dict(g="vcmfb", d="y5p", s="vdd")), (cascode, dict(g="vbpc", d="o1p", s="y5p"))],
+        "n": [(ntap, dict(b="vdd")), (driver, dict(g="o1n", d="outn", s="vdd")),
+              (load, dict(g="vcmfb", d="y5n", s="vdd")), (cascode, dict(g="vbpc", d="o1n", s="y5n"))],
+    }
+    bias = Device("pmos", 4.0, 0.5, 1)
+    parts = [(part, nets, False) for part, nets in sides["p"]]
+    parts += [(bias, dict(g="vbp", d="vbp", s="vdd"), False),
+              (Device("pmos", 4.4, 0.25, 1), dict(g="vbpc", d="vbpc", s="xa"), False),
+              (ntap, dict(b="vdd"), False),
+              (bias, dict(g="vbp", d="vbnc", s="vdd"), True)]
+    parts += [(part, nets, True) for part, nets in reversed(sides["n"])]
+    wells = []
+    for part, nets, mirror in parts:
+        wells.append(upper.add(part, x, y, nets, flip=True, mirror=mirror))
+        x = wells[-1].right + 0.6
+    well(cell, wells)
+    x += 1.0
+    x = upper.add(Resistor(1.0, 4.73, 2), x, y, dict(a="o1n", b="zn"), flip=True, mirror=True).right + 0.6
+    upper.add(Resistor(0.5, 30.5, 4), x, y, dict(a="yc", b="tail"), flip=True)
+    channel.join(lower.pads)
+    channel.join(upper.pads, "m5")
+
+    # Miller capacitors at the two ends of the tracks
+    channel.cap(15.28, channel.left + 0.6, "zp", "outp")
+    channel.cap(15.28, channel.right - 15.28 - 3.0, "zn", "outn")
+    channel.label(["inp", "inn", "outp", "outn", "o1p", "o1n", "vcmfb", "ibias", "vdd", "vss"])
+    return cell
+
+
 def write(path):
     draw_capdac()
     draw_bootstrap()
     draw_mdacswitch()
     draw_cmfb()
+    draw_ota()
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(path, options)
