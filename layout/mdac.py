@@ -20,6 +20,7 @@ LAYERS = {
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+PORTS = {}   # cell: net: (metal, x, y) of the labelled end
 
 
 # drawing primitives, in um
@@ -242,9 +243,10 @@ class Channel:
         via(self.cell, island, track, "m4", "tm1")
         return island + 0.82
 
-    def label(self, ports, side="left"):
+    def label(self, ports):
         for net in ports:
-            label(self.cell, "m4", net, self.left + 0.1 if side == "left" else self.right - 0.1, self.y[net])
+            label(self.cell, "m4", net, self.left + 0.1, self.y[net])
+            PORTS.setdefault(self.cell.name, {})[net] = ("m4", self.left, self.y[net])
 
 
 def well(cell, placed, margin=0.6):
@@ -312,6 +314,7 @@ def draw_capdac():
             cf_ends.setdefault(side, []).append((track, end))
         wire(cell, "m4", track, tab_y, track, end)
         label(cell, "m4", net, track, end)
+        PORTS.setdefault("capdac", {}).setdefault(net, ("m4", track, end))
         top_stripes[side].append(column)
 
     # the two halves of Cf joined on Metal3 past the other wires' ends
@@ -340,6 +343,8 @@ def draw_capdac():
     box(cell, "tm1", left, spine_bottom - 1.64, right, spine_bottom)
     label(cell, "tm1", "topp", left + 1, spine_top + 0.82)
     label(cell, "tm1", "topn", left + 1, spine_bottom - 0.82)
+    PORTS["capdac"]["topp"] = ("tm1", left, spine_top + 0.82)
+    PORTS["capdac"]["topn"] = ("tm1", left, spine_bottom - 0.82)
 
     # dummy ring on vss: Metal5 joined all round, each top plate tied down outside its MIM
     ring = [(row, column) for row in range(-1, ROWS + 1) for column in range(-1, COLUMNS + 1)
@@ -723,12 +728,94 @@ def draw_ota():
     return cell
 
 
+# assembly: the leaves stacked right of a column of Metal5 tracks, one a net
+def read_subckts(path):
+    """Ports and instances of each .subckt in a SPICE file, continuation lines joined."""
+    text = open(path).read().replace("\n+", " ")
+    subckts = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = subckts[words[1]] = {"ports": words[2:], "instances": []}
+        elif words[0][0] in "xX" and subckts:
+            current["instances"].append((words[0].lower(), words[-1], words[1:-1]))
+    return subckts
+
+
+def draw_mdac(schematic="spice/mdac.sp", leaves="build/xschem"):
+    cell = layout.create_cell("mdac")
+    mdac = read_subckts(schematic)["mdac"]
+    ports = {}
+    for name in ("capdac", "bootstrap", "mdacswitch", "ota", "cmfb"):
+        ports[name] = read_subckts("%s/%s.spice" % (leaves, name))[name]["ports"]
+    instances = {name: (leaf, dict(zip(ports[leaf], nets))) for name, leaf, nets in mdac["instances"]}
+
+    # leaves from the bottom up; the array's p-side plates leave downwards and its n-side upwards
+    order = ["xdac", "xflp", "xinp", "xcap", "xinn", "xfln", "xtop", "xota", "xsho", "xsh1", "xcmfb", "xcmr"]
+    stair = 1.0 + 10 * 0.6
+    left = 50.0
+    y = 0.0
+    stubs = []           # (net, metal, x, y) to be joined to the net's track
+    for name in order:
+        leaf, nets = instances[name]
+        child = layout.cell(leaf)
+        bbox = child.dbbox()
+        if leaf == "capdac":
+            y += stair
+        dx, dy = left - bbox.left, y - bbox.bottom
+        place(cell, child, dx, dy)
+        for port, (metal, x, py) in PORTS[leaf].items():
+            if leaf != "capdac" or metal == "tm1":
+                stubs.append((nets[port], metal, x + dx, py + dy))
+        if leaf == "capdac":
+            plates = sorted(((x + dx, py + dy, port) for port, (metal, x, py) in PORTS[leaf].items()
+                             if metal == "m4"))
+            k = {"p": 0, "n": 0}
+            lowest = min(py for _, py, port in plates if port.endswith("p"))
+            highest = max(py for _, py, port in plates if port.endswith("n"))
+            for x, py, port in plates:
+                side = port[-1]
+                step = 1.0 + k[side] * 0.6
+                k[side] += 1
+                turn = lowest - step if side == "p" else highest + step
+                wire(cell, "m4", x, py, x, turn)
+                stubs.append((nets[port], "m4", x, turn))
+            y += stair
+        y += bbox.height() + 3.0
+
+    # one Metal5 track a net; the summing nodes rightmost, well apart from the rest
+    nets = sorted({net for net, _, _, _ in stubs} - {"sump", "sumn"})
+    track_x = {net: 1.0 + i * 0.6 for i, net in enumerate(nets)}
+    track_x["sumn"] = track_x[nets[-1]] + 3.0
+    track_x["sump"] = track_x["sumn"] + 3.0
+    assert track_x["sump"] + 3.0 < left
+    span = {}
+    for net, metal, x, py in stubs:
+        tx = track_x[net]
+        if metal == "tm1":
+            box(cell, "tm1", tx, py - 0.82, x + 0.5, py + 0.82)
+            via(cell, tx, py, "m5", "tm1")
+        else:
+            wire(cell, "m4", tx, py, x, py, 0.38)
+            via(cell, tx, py, "m4", "m5")
+        low, high = span.get(net, (py, py))
+        span[net] = (min(low, py), max(high, py))
+    for net, (low, high) in span.items():
+        wire(cell, "m5", track_x[net], low, track_x[net], high)
+        if net in mdac["ports"]:
+            label(cell, "m5", net, track_x[net], high)
+    return cell
+
+
 def write(path):
     draw_capdac()
     draw_bootstrap()
     draw_mdacswitch()
     draw_cmfb()
     draw_ota()
+    draw_mdac()
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(path, options)
