@@ -11,7 +11,10 @@ JOBS ?= $(shell nproc)
 # the measurements run in the project's own Python, which .ci/setup installs
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all netlists test full bench signoff plots pending clean
+# KLayout's Python, which reads the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all netlists layout picture test full bench signoff plots pending clean
 
 all: netlists
 
@@ -24,6 +27,15 @@ build/xschem/%.spice: xschem/%.sch
 		--rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
 
+# the drawn MDAC, remade on every call because it takes seconds
+layout: netlists
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/mdac.py build/layout/mdac.gds
+
+# the datasheet's picture of the drawn MDAC
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/mdac.gds mdac doc/mdac_layout.png 640 1000
+
 test:
 	python3 -m pytest -q tests
 
@@ -34,7 +46,7 @@ full: netlists
 bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # datasheet plots from the last whole sign-off run

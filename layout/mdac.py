@@ -375,7 +375,7 @@ def draw_capdac():
         if column + 1 <= COLUMNS and (row, column + 1) in ring:
             box(cell, "m5", x + HALF, y - 0.6, x + PITCH_X, y + 0.6)
         if (row + 1, column) in ring:
-            box(cell, "m5", x - 0.6 - (2.0 if column == -1 else 0), y, x + 0.6 - (2.0 if column == -1 else 0), unit_origin(row + 1, column)[1])
+            box(cell, "m5", x - 0.6, y, x + 0.6, unit_origin(row + 1, column)[1])
     x, y = unit_origin(-1, -1)
     label(cell, "m5", "vss", x, y - 1)
     return cell
