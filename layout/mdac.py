@@ -210,21 +210,29 @@ class Row:
 
 
 class Channel:
-    """Horizontal Metal4 tracks, one a net, spanning the cell; ports are labelled at their left ends."""
+    """Horizontal Metal4 tracks, one a net, each running from the cell's left edge, where its port
+    is labelled, to its last via. A net named again is a shield on vss tied at the left edge."""
 
-    def __init__(self, cell, nets, bottom, left, right, pitch=0.6):
-        self.cell = cell
-        self.y = {net: bottom + 0.3 + i * pitch for i, net in enumerate(nets)}
-        self.left, self.right = left, right
+    def __init__(self, cell, nets, bottom, left, pitch=0.6):
+        self.cell, self.left = cell, left
+        self.y, self.shields = {}, []
+        for i, net in enumerate(nets):
+            y = bottom + 0.3 + i * pitch
+            if net in self.y:
+                self.shields.append(y)
+            else:
+                self.y[net] = y
+        self.reach = {net: left for net in self.y}
         self.top = bottom + 0.3 + (len(nets) - 1) * pitch + 0.3
-        # tracks as wide as the via pads, so that two vias side by side leave no notch
-        for net, y in self.y.items():
-            wire(cell, "m4", left, y, right, y, 0.38)
+
+    def use(self, net, x):
+        self.reach[net] = max(self.reach[net], x)
 
     def join(self, pads, metal="m3"):
         """Metal3 from pads below the tracks; pads above use Metal5, so the two sets never meet."""
         for net, x, y in pads:
             track = self.y[net]
+            self.use(net, x)
             if metal == "m5":
                 via(self.cell, x, y, "m3", "m5")
             wire(self.cell, metal, x, y, x, track)
@@ -237,13 +245,29 @@ class Channel:
         assert high - low <= w - 2.4, "tracks %s and %s too far apart for a %g um cap" % (top, bottom, w)
         place(self.cell, pcell("cmim", w="%gu" % w, l="%gu" % w), x, y)
         via(self.cell, x + w / 2, self.y[bottom], "m4", "m5")
+        self.use(bottom, x + w / 2)
         island = x + w + 0.6 + 0.21 + 0.41
         track = self.y[top]
         box(self.cell, "tm1", x + w - 2.5, track - 0.82, island + 0.82, track + 0.82)
         via(self.cell, island, track, "m4", "tm1")
+        self.use(top, island)
         return island + 0.82
 
     def label(self, ports):
+        """Draw the tracks, which are as wide as the via pads so that two vias side by side leave
+        no notch, and label the ports."""
+        for net, y in self.y.items():
+            start = self.left - 0.7 if net == "vss" and self.shields else self.left
+            wire(self.cell, "m4", start, y, self.reach[net], y, 0.38)
+        end = max(self.reach.values())
+        tie = self.left - 0.5
+        for y in self.shields:
+            wire(self.cell, "m4", self.left - 0.7, y, end, y, 0.38)
+            via(self.cell, tie, y, "m3", "m4")
+        if self.shields:
+            ties = self.shields + [self.y["vss"]]
+            wire(self.cell, "m3", tie, min(ties), tie, max(ties))
+            via(self.cell, tie, self.y["vss"], "m3", "m4")
         for net in ports:
             label(self.cell, "m4", net, self.left + 0.1, self.y[net])
             PORTS.setdefault(self.cell.name, {})[net] = ("m4", self.left, self.y[net])
@@ -378,6 +402,7 @@ def draw_capdac():
             box(cell, "m5", x - 0.6, y, x + 0.6, unit_origin(row + 1, column)[1])
     x, y = unit_origin(-1, -1)
     label(cell, "m5", "vss", x, y - 1)
+    PORTS["capdac"]["vss"] = ("m5", x, y - 1)
     return cell
 
 
@@ -395,18 +420,18 @@ def draw_bootstrap():
         (Device("nmos", 1.0, 0.13, 1), dict(g="ckb", d="tail", s="vss")),
     ]
     switch = Device("nmos", 1.2, 0.13, 1)
-    row = [(Tap("ptap1"), dict(b="vss"))]
-    row += [(switch, nets) for _, nets in switches[:4]]
-    row += core[:2] + [(Tap("ptap1"), dict(b="vss"))] + core[2:]
-    row += [(switch, nets) for _, nets in switches[4:]]
-    row += [(Tap("ptap1"), dict(b="vss"))]
+    ptap = (Tap("ptap1"), dict(b="vss"))
+    row = [ptap] + [(switch, nets) for _, nets in switches[:4]] + [ptap]
+    row += [(switch, nets) for _, nets in switches[4:]] + [ptap] + core + [ptap]
     for part, nets in row:
         x = nmos.add(part, x, 0, nets).right + 0.6
     row_right = x
     row_top = max(body.top for _, body in nmos.bodies)
 
-    nets = ["vss", "ck", "ckb", "vdd", "tail", "lift", "bottom", "gate", "in"] + ["out%d" % i for i in range(8)] + ["boost"]
-    channel = Channel(cell, nets, row_top + 0.4, 0, row_right)
+    outputs = ["out%d" % i for i in range(8)]
+    nets = ["vss", "ck", "ckb", "vdd", "tail", "lift", "bottom", "gate", "in", "vss"]
+    nets += outputs[:4] + ["vss"] + outputs[4:] + ["vss", "boost"]
+    channel = Channel(cell, nets, row_top + 0.4, 0)
     pmos = Row(cell)
     y = channel.top + 0.4
     x = 1.0
@@ -434,13 +459,13 @@ def draw_bootstrap():
     cap_x = row_right + 1.0
     cap_y = channel.y["bottom"] - 2.0
     place(cell, cap, cap_x, cap_y)
-    wire(cell, "m4", row_right, channel.y["bottom"], cap_x + 6, channel.y["bottom"])
     via(cell, cap_x + 6, channel.y["bottom"], "m4", "m5")
+    channel.use("bottom", cap_x + 6)
     island_x = cap_x + 13.5 + 0.6 + 0.21 + 0.82
     boost_y = channel.y["boost"]
     box(cell, "tm1", cap_x + 10, boost_y - 0.82, island_x + 0.82, boost_y + 0.82)
     via(cell, island_x, channel.y["boost"], "m4", "tm1")
-    wire(cell, "m4", row_right, channel.y["boost"], island_x, channel.y["boost"])
+    channel.use("boost", island_x)
     channel.label(["in", "ck", "ckb", "vdd", "vss"] + ["out%d" % i for i in range(8)])
     return cell
 
@@ -535,6 +560,7 @@ def join_cells(channel, row, rails):
     pads = {}
     for net, x, y in spots:
         track = channel.y[net]
+        channel.use(net, x)
         box(cell, "m2", x - 0.1, y - 0.145, x + 0.1, track + 0.145)
         box(cell, "v2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
         box(cell, "v3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
@@ -571,7 +597,7 @@ def draw_mdacswitch():
     gates = ["g%s_%s" % (kind, p) for p in plates for kind in "pn" if not p.startswith("qa")]
     ports = ["d1", "d2", "d3", "d4", "d5", "d6", "mode", "p1", "p2", "p2b", "mode_q", "mode_qb"]
     nets = ["vss", "vdd"] + ports + ["p1b", "shift_n"] + gates + ["vrefp", "vrefn"] + plates
-    channel = Channel(cell, nets, STDCELL_HEIGHT + 0.6, -0.5, row.right + 0.5)
+    channel = Channel(cell, nets, STDCELL_HEIGHT + 0.6, -0.5)
     rails = [("vss", row.gaps[0], 0), ("vdd", row.gaps[1], 3.78),
              ("vss", row.gaps[-2], 0), ("vdd", row.gaps[-3], 3.78)]
     join_cells(channel, row, rails)
@@ -599,10 +625,6 @@ def draw_mdacswitch():
         g = gate.get(plate, (None, "gn_" + plate))[1]
         x = switches.add(nfet, x, y, dict(g=g, s="vrefn", d=plate), flip=True).right + 0.6
     switches.add(Tap("ptap1"), x, y, dict(b="vss"), flip=True)
-    right = max(body.right for _, body in switches.bodies) + 0.5
-    if right > channel.right:
-        for net, track in channel.y.items():
-            wire(cell, "m4", channel.right, track, right, track, 0.38)
     channel.join(switches.pads, "m5")
     channel.label(ports + ["p1b", "vrefp", "vrefn", "vdd", "vss"] + plates)
     return cell
@@ -634,8 +656,7 @@ def draw_cmfb():
 
     nets = ["vss", "vdd", "p1", "p1b", "p2", "p2b", "vcmref", "vcasc", "vcmfb", "xc", "vcm",
             "outp", "sense", "outn", "sp", "sr", "sn"]
-    caps_width = 5.16 + 6.32 * 2 + 5.16 + 28.28 + 5 * 4.5
-    channel = Channel(cell, nets, row_top + 0.4, 0, max(row_right, caps_width))
+    channel = Channel(cell, nets, row_top + 0.4, 0)
     channel.join(devices.pads)
 
     # capacitors over the tracks
@@ -685,9 +706,9 @@ def draw_ota():
     lower_right = x
     row_top = max(body.top for _, body in lower.bodies)
 
-    nets = ["vss", "ibias", "tail", "yc", "vbnc", "inp", "inn", "x1p", "x1n", "vbp", "vbpc", "xa",
-            "vcmfb", "y5p", "y5n", "o1p", "o1n", "zp", "zn", "outp", "outn", "vdd"]
-    channel = Channel(cell, nets, row_top + 0.4, -20.0, lower_right + 20.0)
+    nets = ["vss", "ibias", "tail", "yc", "vbnc", "vss", "inp", "vss", "inn", "vss", "x1p", "x1n", "vbp",
+            "vbpc", "xa", "vcmfb", "y5p", "y5n", "o1p", "o1n", "zp", "zn", "outp", "outn", "vdd"]
+    channel = Channel(cell, nets, row_top + 0.4, -20.0)
 
     # p-type row above the tracks, resistors on either side of its well
     upper = Row(cell)
@@ -723,7 +744,7 @@ def draw_ota():
 
     # Miller capacitors at the two ends of the tracks
     channel.cap(15.28, channel.left + 0.6, "zp", "outp")
-    channel.cap(15.28, channel.right - 15.28 - 3.0, "zn", "outn")
+    channel.cap(15.28, lower_right + 1.0, "zn", "outn")
     channel.label(["inp", "inn", "outp", "outn", "o1p", "o1n", "vcmfb", "ibias", "vdd", "vss"])
     return cell
 
@@ -767,7 +788,7 @@ def draw_mdac(schematic="spice/mdac.sp", leaves="build/xschem"):
         dx, dy = left - bbox.left, y - bbox.bottom
         place(cell, child, dx, dy)
         for port, (metal, x, py) in PORTS[leaf].items():
-            if leaf != "capdac" or metal == "tm1":
+            if leaf != "capdac" or metal != "m4":
                 stubs.append((nets[port], metal, x + dx, py + dy))
         if leaf == "capdac":
             plates = sorted(((x + dx, py + dy, port) for port, (metal, x, py) in PORTS[leaf].items()
@@ -798,6 +819,8 @@ def draw_mdac(schematic="spice/mdac.sp", leaves="build/xschem"):
             box(cell, "tm1", tx, py - 0.82, x + 0.5, py + 0.82)
             via(cell, tx, py, "m5", "tm1")
         else:
+            if metal == "m5":
+                via(cell, x, py, "m4", "m5")
             wire(cell, "m4", tx, py, x, py, 0.38)
             via(cell, tx, py, "m4", "m5")
         low, high = span.get(net, (py, py))
