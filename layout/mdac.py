@@ -332,9 +332,9 @@ def draw_capdac():
         tab_y = y + HALF / 2
         box(cell, "m5", track - 0.19, tab_y - 0.5, x, tab_y + 0.5)
         via(cell, track, tab_y, "m4", "m5")
-        end = unit_origin(-1, 0)[1] - 3.0 if side == "p" else unit_origin(ROWS, 0)[1] + HALF + 3.0
+        end = unit_origin(-1, 0)[1] - 3.0
         if net.startswith("cf"):
-            end += -1.0 if side == "p" else 1.0
+            end -= 1.0 if side == "p" else 1.6
             cf_ends.setdefault(side, []).append((track, end))
         wire(cell, "m4", track, tab_y, track, end)
         label(cell, "m4", net, track, end)
@@ -773,9 +773,9 @@ def draw_mdac(schematic="spice/mdac.sp", leaves="build/xschem"):
         ports[name] = read_subckts("%s/%s.spice" % (leaves, name))[name]["ports"]
     instances = {name: (leaf, dict(zip(ports[leaf], nets))) for name, leaf, nets in mdac["instances"]}
 
-    # leaves from the bottom up; the array's p-side plates leave downwards and its n-side upwards
-    order = ["xdac", "xflp", "xinp", "xcap", "xinn", "xfln", "xtop", "xota", "xsho", "xsh1", "xcmfb", "xcmr"]
-    stair = 1.0 + 10 * 0.6
+    # leaves from the bottom up, the switches under the array, where its bottom plates leave it
+    order = ["xfln", "xflp", "xinn", "xinp", "xdac", "xcap", "xtop", "xota", "xsho", "xsh1", "xcmfb", "xcmr"]
+    stair = 1.0 + 18 * 0.6
     left = 50.0
     y = 0.0
     stubs = []           # (net, metal, x, y) to be joined to the net's track
@@ -793,17 +793,12 @@ def draw_mdac(schematic="spice/mdac.sp", leaves="build/xschem"):
         if leaf == "capdac":
             plates = sorted(((x + dx, py + dy, port) for port, (metal, x, py) in PORTS[leaf].items()
                              if metal == "m4"))
-            k = {"p": 0, "n": 0}
-            lowest = min(py for _, py, port in plates if port.endswith("p"))
-            highest = max(py for _, py, port in plates if port.endswith("n"))
-            for x, py, port in plates:
-                side = port[-1]
-                step = 1.0 + k[side] * 0.6
-                k[side] += 1
-                turn = lowest - step if side == "p" else highest + step
+            # a staircase: the further right a plate's wire, the lower it turns left
+            lowest = min(py for _, py, _ in plates)
+            for k, (x, py, port) in enumerate(plates):
+                turn = lowest - 1.0 - k * 0.6
                 wire(cell, "m4", x, py, x, turn)
                 stubs.append((nets[port], "m4", x, turn))
-            y += stair
         y += bbox.height() + 3.0
 
     # one Metal5 track a net; the summing nodes rightmost, well apart from the rest
