@@ -708,7 +708,7 @@ def draw_ota():
 
     nets = ["vss", "ibias", "tail", "yc", "vbnc", "vss", "inp", "vss", "inn", "vss", "x1p", "x1n", "vbp",
             "vbpc", "xa", "vcmfb", "y5p", "y5n", "o1p", "o1n", "zp", "zn", "outp", "outn", "vdd"]
-    channel = Channel(cell, nets, row_top + 0.4, -20.0)
+    channel = Channel(cell, nets, row_top + 0.4, 0.0)
 
     # p-type row above the tracks, resistors on either side of its well
     upper = Row(cell)
@@ -742,9 +742,10 @@ def draw_ota():
     channel.join(lower.pads)
     channel.join(upper.pads, "m5")
 
-    # Miller capacitors at the two ends of the tracks
-    channel.cap(15.28, channel.left + 0.6, "zp", "outp")
-    channel.cap(15.28, lower_right + 1.0, "zn", "outn")
+    # Miller capacitors past the right end, so that no input track runs under an output plate
+    right = max(lower_right, max(body.right for _, body in upper.bodies)) + 1.0
+    right = channel.cap(15.28, right, "zp", "outp") + 2.0
+    channel.cap(15.28, right, "zn", "outn")
     channel.label(["inp", "inn", "outp", "outn", "o1p", "o1n", "vcmfb", "ibias", "vdd", "vss"])
     return cell
 
