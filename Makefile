@@ -34,7 +34,7 @@ layout: netlists
 
 # the datasheet's picture of the drawn MDAC
 picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py build/layout/mdac.gds mdac doc/mdac_layout.png 640 1000
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/mdac.gds mdac doc/mdac_layout.png 560
 
 test:
 	python3 -m pytest -q tests

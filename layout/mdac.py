@@ -697,12 +697,15 @@ def draw_ota():
     ]
     parts += [(part, nets, False) for part, nets in sides["p"]]
     parts += [(ptap, dict(b="vss"), False), (half, dummy, False), (half, a, False), (half, b, False),
-              (ptap, dict(b="vss"), False), (half, b, True), (half, a, True), (half, dummy, True), (ptap, dict(b="vss"), True)]
+              ("axis", dict(b="vss"), False), (half, b, True), (half, a, True), (half, dummy, True), (ptap, dict(b="vss"), True)]
     parts += [(part, nets, True) for part, nets in reversed(sides["n"])]
     parts += [(ptap, dict(b="vss"), True)]
     x = 0
     for part, nets, mirror in parts:
-        x = lower.add(part, x, 0, nets, mirror=mirror).right + 0.6
+        body = lower.add(ptap if part == "axis" else part, x, 0, nets, mirror=mirror)
+        if part == "axis":
+            axis = body.center().x
+        x = body.right + 0.6
     lower_right = x
     row_top = max(body.top for _, body in lower.bodies)
 
@@ -710,12 +713,9 @@ def draw_ota():
             "vbpc", "xa", "vcmfb", "y5p", "y5n", "o1p", "o1n", "zp", "zn", "outp", "outn", "vdd"]
     channel = Channel(cell, nets, row_top + 0.4, 0.0)
 
-    # p-type row above the tracks, resistors on either side of its well
+    # p-type row above the tracks, its sides mirrored about the same axis, resistors beside its well
     upper = Row(cell)
     y = channel.top + 0.6
-    x = 0
-    x = upper.add(Resistor(0.5, 51.65, 8), x, y, dict(a="vdd", b="xa"), flip=True).right + 0.6
-    x = upper.add(Resistor(1.0, 4.73, 2), x, y, dict(a="o1p", b="zp"), flip=True).right + 1.0
     load, cascode, driver = Device("pmos", 24.0, 0.5, 4), Device("pmos", 24.0, 0.25, 4), Device("pmos", 72.0, 0.2, 12)
     ntap = Tap("ntap1")
     sides = {
@@ -725,20 +725,34 @@ def draw_ota():
               (load, dict(g="vcmfb", d="y5n", s="vdd")), (cascode, dict(g="vbpc", d="o1n", s="y5n"))],
     }
     bias = Device("pmos", 4.0, 0.5, 1)
-    parts = [(part, nets, False) for part, nets in sides["p"]]
-    parts += [(bias, dict(g="vbp", d="vbp", s="vdd"), False),
-              (Device("pmos", 4.4, 0.25, 1), dict(g="vbpc", d="vbpc", s="xa"), False),
-              (ntap, dict(b="vdd"), False),
+    parts = [(Device("pmos", 4.4, 0.25, 1), dict(g="vbpc", d="vbpc", s="xa"), False)]
+    parts += [(part, nets, False) for part, nets in sides["p"]]
+    parts += [(bias, dict(g="vbp", d="vbp", s="vdd"), False), ("axis", dict(b="vdd"), False),
               (bias, dict(g="vbp", d="vbnc", s="vdd"), True)]
     parts += [(part, nets, True) for part, nets in reversed(sides["n"])]
+    offset = 0.0
+    for part, _, _ in parts:
+        width = (ntap if part == "axis" else part).extent.width()
+        if part == "axis":
+            offset += width / 2
+            break
+        offset += width + 0.6
+    x = axis - offset
     wells = []
     for part, nets, mirror in parts:
-        wells.append(upper.add(part, x, y, nets, flip=True, mirror=mirror))
+        wells.append(upper.add(ntap if part == "axis" else part, x, y, nets, flip=True, mirror=mirror))
         x = wells[-1].right + 0.6
     well(cell, wells)
     x += 1.0
     x = upper.add(Resistor(1.0, 4.73, 2), x, y, dict(a="o1n", b="zn"), flip=True, mirror=True).right + 0.6
     upper.add(Resistor(0.5, 30.5, 4), x, y, dict(a="yc", b="tail"), flip=True)
+    x = wells[0].left - 1.0
+    for resistor, nets in ((Resistor(1.0, 4.73, 2), dict(a="o1p", b="zp")),
+                           (Resistor(0.5, 51.65, 8), dict(a="vdd", b="xa"))):
+        x -= resistor.extent.width()
+        upper.add(resistor, x, y, nets, flip=True)
+        x -= 0.6
+    assert x > 0, "resistors run past the left edge"
     channel.join(lower.pads)
     channel.join(upper.pads, "m5")
 

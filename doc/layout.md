@@ -1,0 +1,57 @@
+# Drawn MDAC
+
+One half's MDAC is drawn by `layout/mdac.py`, a KLayout Python script that places the kit's PCells and standard cells and draws every wire and via itself as a straight box. `make layout` runs it and writes `build/layout/mdac.gds`, which holds the five leaves (`capdac`, `bootstrap`, `mdacswitch`, `ota`, `cmfb`) and the assembly `mdac`. The other half uses the same cells. `make picture` draws `doc/mdac_layout.png` from that GDS.
+
+![drawn MDAC](mdac_layout.png)
+
+## How a leaf is drawn
+
+Every leaf except the array is one or two rows of devices facing a channel of horizontal Metal4 tracks, one track a net. Each MOS PCell gets a poly gate bar under its fingers and Metal2 straps for source and drain, and its three terminals end in Metal3 pads at distinct x. A straight vertical wire joins each pad to its track: Metal3 for the row under the channel and Metal5 for the row above it, so the two sets never meet. A track starts at the cell's left edge, where its port is labelled, and ends at its last via. Where a summing node or a bootstrap output runs beside other tracks, a vss track lies on each side of it as a shield.
+
+Long resistors are cut into upright `rppd` segments in series, which LVS merges again. Standard cells stand in a row with 0.8 um gaps, their pins taken up on Metal2, and the rails, wells and implants are drawn through the gaps only.
+
+| cell | what is where |
+|---|---|
+| bootstrap | eight switch fingers at the left, next to the ports, then the boost devices; p-type row above the tracks, boost capacitor at the right |
+| mdacswitch | standard cells under the tracks, the 12 p-type and 12 n-type reference switches in one row above them |
+| cmfb | switches and `MC`, `MC2`, `MD` under the tracks, the five capacitors over them |
+| ota | n-type row under the tracks with the input quad in the middle, p-type row and resistors above, Miller capacitors past the right end |
+
+The OTA's input devices are each split in two (16u/0.4u, 4 fingers) and placed A B B A with a shorted dummy at each end and a substrate tap in the middle. Every device of the p side left of the quad has its n-side twin mirrored at the same distance to the right, in both rows: cascodes, output sinks, loads, p-type cascodes and the second-stage drivers.
+
+## Capacitor array
+
+The 20 active units of both sides sit in one array of 4 columns by 5 rows, point-symmetric about its centre, inside a ring of 22 dummy half units whose plates are both on vss. The p side holds the outer columns and the n side the inner ones, and each capacitor's two units face each other through the centre, so that each of Cf, C1, C2, C3 and the quarter pair of a side has the array's centroid. A quarter unit (4.95 um) sits in the middle of a half-unit site (7.02 um), so the pitch stays the same.
+
+| row | column 0 | column 1 | column 2 | column 3 |
+|---|---|---|---|---|
+| 4 | u3a p | u3a n | cf n | cf p |
+| 3 | u2a p | u2a n | u1b n | u1b p |
+| 2 | qa p | qa n | qb n | qb p |
+| 1 | u1a p | u1a n | u2b n | u2b p |
+| 0 | cf p | cf n | u3b n | u3b p |
+
+The top plates run on TopMetal1 only. A 1.64 um stripe joins the units of a column, the two p columns meet in a spine above the array and the two n columns in one below it, and both spines leave the array at its left. The dummy rows stand 5.2 um further out than the array's own row pitch to leave room for the spines. The bottom plates are Metal5. Each unit has a Metal5 tab into the 3.6 um channel left of its column, where its own Metal4 wire runs down and out of the array, so no bottom-plate wire runs under or beside a top-plate stripe. The two halves of Cf are joined on Metal3 under the array.
+
+## Assembly
+
+The leaves are stacked in one column to the right of a column of vertical Metal5 tracks, one track a net. Each leaf's ports are the left ends of its Metal4 tracks, and a Metal4 stub carries each one left to its net's track. The array's bottom-plate wires leave it at the bottom and turn left in a staircase, where the wire furthest right turns lowest so that no turn crosses another wire. Under the array sit the reference switches (`xdac`) and then the bootstrapped input and flip-around switches (`xinp`, `xinn`, `xflp`, `xfln`). Above it sit the top-plate switch `xtop`, the OTA, the two shorting switches, `cmfb` and `xcmr`. The two summing-node tracks are the rightmost, 3 um from each other and from the rest, and reach the array's spines on TopMetal1.
+
+The column is tall (406 um for 222 um of width), so the bottom-plate wires are tens of micrometres long. That loads the reference and input switches but does not move the gain, because every bottom plate is driven. A floorplan with the switches along three sides of the array would shorten them.
+
+## Results
+
+DRC and LVS come from `signoff run signoff/mdac.toml --only drc,lvs,pex` on 2026-12-20, on the layout committed with this section. Every cell has zero errors in the kit's KLayout deck and its Magic extraction matches its schematic in netgen, `mdac` against `spice/mdac.sp` with the leaves' netlists below it. The planted fault `tests/faults/mdac_c1_on_cf.patch`, which lands one C1 unit on Cf's wire, fails LVS (`signoff run signoff/mdac.toml --only lvs,faults`, same day).
+
+| cell | area (um2) | wiring (fF) |
+|---|---|---|
+| capdac | 5779 | 210.7 |
+| bootstrap | 1528 | 213.6 |
+| mdacswitch | 7307 | 1327.6 |
+| cmfb | 2099 | 111.7 |
+| ota | 6111 | 688.7 |
+| mdac | 89906 | 5296.5 |
+
+Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` from the same run, the summing nodes carry 88.0 fF (sump) and 103.3 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp`. The n-side node is larger because its track climbs past the array to the OTA.
+
+With the layout keys in `signoff/haysplit.toml`, a bench that holds a half simulates the whole extracted `mdac`, and the amplify-phase benches simulate the extracted leaves (the run folder's `cells.spice` says "extracted by Magic" for each). The OTA's open-loop gain on the extracted leaves is 65.84 dB at tt and 70 C and 70.73 dB at tt and 0 C (`signoff sim` of `ota_gain` at tt, 2026-12-20). That run used a copy of the testbench without its four saturation probes, because the probes name schematic devices (`@n.xota.xm9p...`) that the flat extraction does not have; the testbench as committed stops on them.
