@@ -17,7 +17,7 @@ Long resistors are cut into upright `rppd` segments in series, which LVS merges 
 | cmfb | switches and `MC`, `MC2`, `MD` under the tracks, the five capacitors over them |
 | ota | n-type row under the tracks with the input quad in the middle, p-type row and resistors above, Miller capacitors past the right end |
 
-The OTA's input devices are each split in two (16u/0.4u, 4 fingers) and placed A B B A with a shorted dummy at each end and a substrate tap in the middle. Every device of the p side left of the quad has its n-side twin mirrored at the same distance to the right, in both rows: cascodes, output sinks, loads, p-type cascodes and the second-stage drivers.
+The OTA's input devices are each split in two (16u/0.4u, 4 fingers) and placed A B B A with a shorted dummy at each end and a substrate tap in the middle. The tap in the middle of the quad marks the OTA's axis, and a well tap in the p-type row sits on the same axis. Every device of the p side has its n-side twin mirrored at the same distance on the other side, in both rows: cascodes, output sinks, loads, p-type cascodes and the second-stage drivers.
 
 ## Capacitor array
 

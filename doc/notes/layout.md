@@ -1,0 +1,27 @@
+# Drawn MDAC: failures met while drawing it
+
+Each of these was met on the way to a clean `signoff run signoff/mdac.toml --only drc,lvs` and is fixed in `layout/mdac.py`.
+
+## Two rows, one channel
+The first bootstrap had its n-type and p-type rows both dropping Metal3 wires into the tracks between them. Where a wire from above and one from below shared an x, they touched, and LVS reported `out3` and `vdd` shorted. The row above the tracks now comes down on Metal5, so the two sets of wires never meet.
+
+## Implants across a flip-flop
+Wells and implants drawn along the whole standard-cell row went through `sg13g2_dfrbp_1`, whose wells are not a plain band, and turned one of its n-type devices into a p-type one (LVS: 79 p-type devices against 80). The bands are now drawn across the gaps between cells only.
+
+## Half-grid vias
+Vias centred on the kit's pin rectangles landed on a 2.5 nm grid and drew 0.185 um cuts. Every via centre is now snapped to the 5 nm grid before its cut is drawn.
+
+## Latch-up in the input quad
+The quad of input devices with its dummies is about 40 um long, and its middle lay more than 20 um from the taps at its ends (LU.b). A substrate tap now sits on the quad's axis.
+
+## Staircase that crossed
+The array's bottom-plate wires turn left in a staircase under it. Cf's wire ends 1 um lower than the others, because its two halves are joined there, and its turn fell below those of wires to its right, whose turns then crossed it. LVS found four nets fewer in the layout. Every turn is now counted from the lowest wire end.
+
+## Floating dummies
+The Metal5 bar meant to join the left dummy column ran 2 um outside the corner dummies, and the assembly never joined the ring to vss. LVS could not see either, because dummies with both plates on one net drop out of the comparison. We found them in the extracted netlist (two dummies on an unnamed net, and later a Metal5 net with 5.7 fF to sump). The bar now overlaps every dummy in the column and the ring has its own vss port. Reading the extraction for unnamed nets is worth doing after every change to the array.
+
+## Miller capacitor over the inputs
+The OTA's first Miller capacitor sat over the left end of its tracks, so its `outp` plate lay over the input tracks. The extraction gave 0.73 fF from `inn` (sump) to `outp`, which is in parallel with Cf and would lower the gain by about 0.5%. Both Miller capacitors now sit past the right end of the input tracks, and the coupling is 0.04 fF on each side.
+
+## Saturation probes in the gain testbench
+The gain testbench reads `@n.xota.xm9p.nsg13_lv_pmos[vds]` and three more device probes. The extracted OTA is flat and finger by finger (X0, X1, ...), so ngspice stops on those names and the row gives no value. The gain itself needs none of them: a copy of the testbench without the four probes ran on the extracted leaves. The testbench needs those probes made optional, or taken from node voltages, before the row can run on the layout.
