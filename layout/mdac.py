@@ -60,7 +60,7 @@ def label(cell, name, text, x, y):
 
 
 def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
         raise RuntimeError("PCell %s refused %s" % (name, params))
     return cell
@@ -411,7 +411,8 @@ def draw_bootstrap():
     cell = layout.create_cell("bootstrap")
     nmos = Row(cell)
     x = 0
-    switches = [("ms%d" % i, dict(g="gate", d="in", s="out%d" % i)) for i in range(8)]
+    switch = Device("nmos", 1.2, 0.13, 1)
+    fingers = [(switch, dict(g="gate", d="in", s="out%d" % i)) for i in range(8)]
     core = [
         (Device("nmos", 0.8, 0.13, 1), dict(g="gate", d="in", s="bottom")),
         (Device("nmos", 0.5, 0.13, 1), dict(g="ckb", d="bottom", s="vss")),
@@ -419,10 +420,8 @@ def draw_bootstrap():
         (Device("nmos", 1.0, 0.13, 1), dict(g="vdd", d="gate", s="tail")),
         (Device("nmos", 1.0, 0.13, 1), dict(g="ckb", d="tail", s="vss")),
     ]
-    switch = Device("nmos", 1.2, 0.13, 1)
     ptap = (Tap("ptap1"), dict(b="vss"))
-    row = [ptap] + [(switch, nets) for _, nets in switches[:4]] + [ptap]
-    row += [(switch, nets) for _, nets in switches[4:]] + [ptap] + core + [ptap]
+    row = [ptap] + fingers[:4] + [ptap] + fingers[4:] + [ptap] + core + [ptap]
     for part, nets in row:
         x = nmos.add(part, x, 0, nets).right + 0.6
     row_right = x
@@ -466,7 +465,7 @@ def draw_bootstrap():
     box(cell, "tm1", cap_x + 10, boost_y - 0.82, island_x + 0.82, boost_y + 0.82)
     via(cell, island_x, channel.y["boost"], "m4", "tm1")
     channel.use("boost", island_x)
-    channel.label(["in", "ck", "ckb", "vdd", "vss"] + ["out%d" % i for i in range(8)])
+    channel.label(["in", "ck", "ckb", "vdd", "vss"] + outputs)
     return cell
 
 
