@@ -87,3 +87,20 @@ bootstrap cell, because a transmission gate between 0.4 and 0.8 V has no overdri
 VCM state: a unit at zero has one half unit on each reference.
 
 Measured figures, with the runs that made them, are in the Results table of the haysplit overview.
+
+## Layout
+
+One half's MDAC is drawn: the five leaves and the assembly `mdac`, by the script
+`layout/mdac.py`, as described in the drawn-MDAC document. The other half uses the same cells,
+and the sub-ADC, bias and phase generator are not drawn.
+
+![drawn MDAC of one half](mdac_layout.png)
+
+| cell | bounding box (um) |
+|---|---|
+| mdac | 221 x 406 |
+| capdac | 72 x 80 |
+| ota | 172 x 36 |
+| mdacswitch | 137 x 53 |
+| bootstrap | 75 x 20 |
+| cmfb | 71 x 29 |
