@@ -49,8 +49,8 @@ DRC and LVS come from `signoff run signoff/mdac.toml --only drc,lvs,pex` on 2026
 | bootstrap | 1528 | 213.6 |
 | mdacswitch | 7307 | 1327.6 |
 | cmfb | 2099 | 111.7 |
-| ota | 6111 | 688.7 |
-| mdac | 89906 | 5296.5 |
+| ota | 6111 | 725.4 |
+| mdac | 89906 | 5333 |
 
 Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` from the same run, the summing nodes carry 88.0 fF (sump) and 103.3 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp`. The n-side node is larger because its track climbs past the array to the OTA.
 
