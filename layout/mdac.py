@@ -763,7 +763,7 @@ def draw_ota():
     return cell
 
 
-# assembly: the leaves stacked right of a column of Metal5 tracks, one a net
+# assembly: the leaves on both sides of a column of Metal5 tracks, one a net
 def read_subckts(path):
     """Ports and instances of each .subckt in a SPICE file, continuation lines joined."""
     text = open(path).read().replace("\n+", " ")
@@ -787,40 +787,51 @@ def draw_mdac(schematic="spice/mdac.sp", leaves="build/xschem"):
         ports[name] = read_subckts("%s/%s.spice" % (leaves, name))[name]["ports"]
     instances = {name: (leaf, dict(zip(ports[leaf], nets))) for name, leaf, nets in mdac["instances"]}
 
-    # leaves from the bottom up, the switches under the array, where its bottom plates leave it
-    order = ["xfln", "xflp", "xinn", "xinp", "xdac", "xcap", "xtop", "xota", "xsho", "xsh1", "xcmfb", "xcmr"]
+    # a column of Metal5 tracks, one a net, with the summing nodes rightmost and well apart
+    nets = sorted({nets[port] for leaf, nets in instances.values() for port in PORTS[leaf]} - {"sump", "sumn"})
+    beside = ["xinp", "xinn", "xflp", "xfln"]
+    edge = max(layout.cell(instances[name][0]).dbbox().width() for name in beside) + 1.0
+    track_x = {net: edge + 1.5 + i * 0.6 for i, net in enumerate(nets)}
+    track_x["sumn"] = track_x[nets[-1]] + 3.0
+    track_x["sump"] = track_x["sumn"] + 3.0
+    left = track_x["sump"] + 3.0
+
+    # right of the tracks from the bottom up: reference switches, the array, and the rest above it;
+    # left of the tracks and turned over, so that their ports face the tracks: the input and
+    # flip-around switches beside the array
     stair = 1.0 + 18 * 0.6
-    left = 50.0
-    y = 0.0
     stubs = []           # (net, metal, x, y) to be joined to the net's track
-    for name in order:
+
+    def put(name, x, y, turned=False):
         leaf, nets = instances[name]
         child = layout.cell(leaf)
         bbox = child.dbbox()
-        if leaf == "capdac":
-            y += stair
-        dx, dy = left - bbox.left, y - bbox.bottom
-        place(cell, child, dx, dy)
-        for port, (metal, x, py) in PORTS[leaf].items():
+        dx = x + bbox.left if turned else x - bbox.left
+        dy = y - bbox.bottom
+        cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(2 if turned else 0, turned, dx, dy)))
+        for port, (metal, px, py) in PORTS[leaf].items():
             if leaf != "capdac" or metal != "m4":
-                stubs.append((nets[port], metal, x + dx, py + dy))
-        if leaf == "capdac":
-            plates = sorted(((x + dx, py + dy, port) for port, (metal, x, py) in PORTS[leaf].items()
-                             if metal == "m4"))
-            # a staircase: the further right a plate's wire, the lower it turns left
-            lowest = min(py for _, py, _ in plates)
-            for k, (x, py, port) in enumerate(plates):
-                turn = lowest - 1.0 - k * 0.6
-                wire(cell, "m4", x, py, x, turn)
-                stubs.append((nets[port], "m4", x, turn))
-        y += bbox.height() + 3.0
+                stubs.append((nets[port], metal, dx - px if turned else dx + px, py + dy))
+        return dx, dy, bbox
 
-    # one Metal5 track a net; the summing nodes rightmost, well apart from the rest
-    nets = sorted({net for net, _, _, _ in stubs} - {"sump", "sumn"})
-    track_x = {net: 1.0 + i * 0.6 for i, net in enumerate(nets)}
-    track_x["sumn"] = track_x[nets[-1]] + 3.0
-    track_x["sump"] = track_x["sumn"] + 3.0
-    assert track_x["sump"] + 3.0 < left
+    _, _, bbox = put("xdac", left, 0.0)
+    y = bbox.height() + 3.0 + stair
+    dx, dy, bbox = put("xcap", left, y)
+    leaf, nets = instances["xcap"]
+    plates = sorted((x + dx, py + dy, port) for port, (metal, x, py) in PORTS[leaf].items() if metal == "m4")
+    # a staircase: the further right a plate's wire, the lower it turns left
+    lowest = min(py for _, py, _ in plates)
+    for k, (x, py, port) in enumerate(plates):
+        turn = lowest - 1.0 - k * 0.6
+        wire(cell, "m4", x, py, x, turn)
+        stubs.append((nets[port], "m4", x, turn))
+    side = dy + unit_origin(-1, -1)[1]
+    for name in beside:
+        side += put(name, edge, side, turned=True)[2].height() + 1.0
+    y = max(y + bbox.height(), side) + 3.0
+    for name in ("xtop", "xota", "xsho", "xsh1", "xcmfb", "xcmr"):
+        y += put(name, left, y)[2].height() + 3.0
+
     span = {}
     for net, metal, x, py in stubs:
         tx = track_x[net]
