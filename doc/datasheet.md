@@ -98,7 +98,7 @@ and the sub-ADC, bias and phase generator are not drawn.
 
 | cell | bounding box (um) |
 |---|---|
-| mdac | 221 x 406 |
+| mdac | 288 x 323 |
 | capdac | 72 x 80 |
 | ota | 172 x 36 |
 | mdacswitch | 137 x 53 |

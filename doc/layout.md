@@ -35,9 +35,9 @@ The top plates run on TopMetal1 only. A 1.64 um stripe joins the units of a colu
 
 ## Assembly
 
-The leaves are stacked in one column to the right of a column of vertical Metal5 tracks, one track a net. Each leaf's ports are the left ends of its Metal4 tracks, and a Metal4 stub carries each one left to its net's track. The array's bottom-plate wires leave it at the bottom and turn left in a staircase, where the wire furthest right turns lowest so that no turn crosses another wire. Under the array sit the reference switches (`xdac`) and then the bootstrapped input and flip-around switches (`xinp`, `xinn`, `xflp`, `xfln`). Above it sit the top-plate switch `xtop`, the OTA, the two shorting switches, `cmfb` and `xcmr`. The two summing-node tracks are the rightmost, 3 um from each other and from the rest, and reach the array's spines on TopMetal1.
+A column of vertical Metal5 tracks, one a net, runs through the middle of `mdac`. Each leaf's ports are the ends of its Metal4 tracks, and a Metal4 stub carries each one to its net's track. Right of the tracks sit, from the bottom up, the reference switches (`xdac`), the array, the top-plate switch `xtop`, the OTA, the two shorting switches, `cmfb` and `xcmr`. Left of the tracks, beside the array, sit the bootstrapped input and flip-around switches (`xinp`, `xinn`, `xflp`, `xfln`), turned left for right so that their ports face the tracks. The switches thus line three edges of the array: the input and flip-around switches its left edge, the reference switches its bottom edge and the top-plate switch its top edge.
 
-The column is tall (406 um for 222 um of width), so the bottom-plate wires are tens of micrometres long. That loads the reference and input switches but does not move the gain, because every bottom plate is driven. A floorplan with the switches along three sides of the array would shorten them.
+The array's bottom-plate wires leave it at the bottom and turn left in a staircase, where the wire furthest right turns lowest so that no turn crosses another wire. The two summing-node tracks are the rightmost, 3 um from each other and from the rest, and reach the array's spines on TopMetal1.
 
 ## Results
 
@@ -50,8 +50,8 @@ DRC and LVS come from `signoff run signoff/mdac.toml --only drc,lvs,pex` on 2026
 | mdacswitch | 7307 | 1327.6 |
 | cmfb | 2099 | 111.7 |
 | ota | 6111 | 725.4 |
-| mdac | 89906 | 5333 |
+| mdac | 93044 | 4897 |
 
-Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` from the same run, the summing nodes carry 88.0 fF (sump) and 103.3 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp`. The n-side node is larger because its track climbs past the array to the OTA.
+Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` from the same run, the summing nodes carry 85.3 fF (sump) and 100.8 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp`. The n-side node is larger because its track climbs past the array to the OTA.
 
 With the layout keys in `signoff/haysplit.toml`, a bench that holds a half simulates the whole extracted `mdac`, and the amplify-phase benches simulate the extracted leaves (the run folder's `cells.spice` says "extracted by Magic" for each). The OTA's open-loop gain on the extracted leaves is 65.84 dB at tt and 70 C and 70.73 dB at tt and 0 C (`signoff sim` of `ota_gain` at tt, 2026-12-20). That run used a copy of the testbench without its four saturation probes, because the probes name schematic devices (`@n.xota.xm9p...`) that the flat extraction does not have; the testbench as committed stops on them.
