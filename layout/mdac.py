@@ -85,7 +85,6 @@ class Device:
         if key not in Device.cache:
             Device.cache[key] = self.build(kind, w, l, ng)
         self.cell, self.terminals, self.extent = Device.cache[key]
-        self.kind = kind
 
     @staticmethod
     def build(kind, w, l, ng):
@@ -99,7 +98,7 @@ class Device:
                      (shape.dbbox() for shape in device.shapes(layer[key]).each())}
             shapes[key] = sorted(boxes.values(), key=lambda b: b.left)
         stripes = shapes["m1"]
-        fingers = [b for b in shapes["poly"]]
+        fingers = shapes["poly"]
         height = max(b.top for b in shapes["activ"])
         centres = [b.center().x for b in stripes]
         sources, drains = centres[0::2], centres[1::2]
@@ -150,7 +149,6 @@ class Tap:
             via(cell, 0.5, 0.5, "m1", "m3")
             Device.cache[key] = (cell, {"b": (0.5, 0.5)}, pya.DBox(-0.3, -0.3, 1.3, 1.3))
         self.cell, self.terminals, self.extent = Device.cache[key]
-        self.kind = kind
 
 
 class Resistor:
@@ -294,8 +292,7 @@ ROWS, COLUMNS = 5, 4
 # point-symmetric pairs about the array's centre: (row, column) and (4 - row, 3 - column)
 ASSIGN = {}
 for side, (left, right) in (("p", (0, 3)), ("n", (1, 2))):
-    for row, names in enumerate((("cf", "cf"), ("u1a", "u1b"), ("qa", "qb"), ("u2a", "u2b"), ("u3a", "u3b"))):
-        first, second = names
+    for row, (first, second) in enumerate((("cf", "cf"), ("u1a", "u1b"), ("qa", "qb"), ("u2a", "u2b"), ("u3a", "u3b"))):
         ASSIGN[(row, left)] = first + side
         ASSIGN[(ROWS - 1 - row, right)] = second + side
 
