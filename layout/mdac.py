@@ -705,8 +705,9 @@ def draw_ota():
     lower_right = x
     row_top = max(body.top for _, body in lower.bodies)
 
-    nets = ["vss", "ibias", "tail", "yc", "vbnc", "vss", "inp", "vss", "inn", "vss", "x1p", "x1n", "vbp",
-            "vbpc", "xa", "vcmfb", "y5p", "y5n", "o1p", "o1n", "zp", "zn", "outp", "outn", "vdd"]
+    # each side's nets together, a shield between the sides and around the inputs
+    nets = ["vss", "ibias", "tail", "yc", "vbnc", "vbp", "vbpc", "xa", "vcmfb", "vss", "inp", "vss", "inn",
+            "vss", "x1p", "y5p", "o1p", "zp", "outp", "vss", "outn", "zn", "o1n", "y5n", "x1n", "vdd"]
     channel = Channel(cell, nets, row_top + 0.4, 0.0)
 
     # p-type row above the tracks, its sides mirrored about the same axis, resistors beside its well
@@ -784,8 +785,14 @@ def draw_mdac(schematic="spice/mdac.sp", leaves="build/xschem"):
         ports[name] = read_subckts("%s/%s.spice" % (leaves, name))[name]["ports"]
     instances = {name: (leaf, dict(zip(ports[leaf], nets))) for name, leaf, nets in mdac["instances"]}
 
-    # a column of Metal5 tracks, one a net, with the summing nodes rightmost and well apart
-    nets = sorted({nets[port] for leaf, nets in instances.values() for port in PORTS[leaf]} - {"sump", "sumn"})
+    # a column of Metal5 tracks, one a net: each side's signals together, the shared nets between
+    # the two sides, and the summing nodes rightmost and well apart
+    used = {nets[port] for leaf, nets in instances.values() for port in PORTS[leaf]}
+    sided = sorted(net for net in used - {"sump", "sumn"} if net[-1] in "pn" and net[:-1] + "p" in used
+                   and net[:-1] + "n" in used and net not in ("p1", "p2"))
+    shared = ["vss"] + sorted(used - set(sided) - {"sump", "sumn", "vss", "vdd"}) + ["vdd"]
+    nets = [net for net in sided if net.endswith("p")] + shared
+    nets += [net for net in reversed(sided) if net.endswith("n")]
     beside = ["xinp", "xinn", "xflp", "xfln"]
     edge = max(layout.cell(instances[name][0]).dbbox().width() for name in beside) + 1.0
     track_x = {net: edge + 1.5 + i * 0.6 for i, net in enumerate(nets)}
