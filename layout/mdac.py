@@ -706,8 +706,8 @@ def draw_ota():
     row_top = max(body.top for _, body in lower.bodies)
 
     # each side's nets together, a shield between the sides and around the inputs
-    nets = ["vss", "ibias", "tail", "yc", "vbnc", "vbp", "vbpc", "xa", "vcmfb", "vss", "inp", "vss", "inn",
-            "vss", "x1p", "y5p", "o1p", "zp", "outp", "vss", "outn", "zn", "o1n", "y5n", "x1n", "vdd"]
+    nets = ["vss", "ibias", "vbp", "vbpc", "xa", "yc", "vbnc", "vss", "vcmfb", "vss", "tail", "vss", "inp", "vss",
+            "inn", "vss", "x1p", "y5p", "o1p", "zp", "outp", "vss", "outn", "zn", "o1n", "y5n", "x1n", "vdd"]
     channel = Channel(cell, nets, row_top + 0.4, 0.0)
 
     # p-type row above the tracks, its sides mirrored about the same axis, resistors beside its well
@@ -833,7 +833,7 @@ def draw_mdac(schematic="spice/mdac.sp", leaves="build/xschem"):
     for name in beside:
         side += put(name, edge, side, turned=True)[2].height() + 1.0
     y = max(y + bbox.height(), side) + 3.0
-    for name in ("xtop", "xota", "xsho", "xsh1", "xcmfb", "xcmr"):
+    for name in ("xtop", "xota", "xcmfb", "xsho", "xsh1", "xcmr"):
         y += put(name, left, y)[2].height() + 3.0
 
     span = {}
