@@ -425,7 +425,8 @@ def draw_bootstrap():
     row_top = max(body.top for _, body in nmos.bodies)
 
     outputs = ["out%d" % i for i in range(8)]
-    nets = ["vss", "ck", "ckb", "vdd", "tail", "lift", "bottom", "gate", "in", "vss"]
+    # the boosted gate swings by more than the supply, so a shield keeps it off the input track
+    nets = ["vss", "ck", "ckb", "vdd", "tail", "lift", "bottom", "gate", "vss", "in", "vss"]
     nets += outputs[:4] + ["vss"] + outputs[4:] + ["vss", "boost"]
     channel = Channel(cell, nets, row_top + 0.4, 0)
     pmos = Row(cell)
