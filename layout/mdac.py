@@ -190,6 +190,7 @@ class Row:
     def __init__(self, cell):
         self.cell = cell
         self.pads = []         # (net, x, y)
+        self.gates = []        # the gate pads among them
         self.bodies = []       # placed extents, for wells and taps
 
     def add(self, part, x, y, nets, flip=False, mirror=False):
@@ -202,6 +203,8 @@ class Row:
         for terminal, net in nets.items():
             point = trans * pya.DPoint(*part.terminals[terminal])
             self.pads.append((net, point.x, point.y))
+            if terminal == "g":
+                self.gates.append((net, point.x, point.y))
         placed = trans * extent
         self.bodies.append((part, placed))
         return placed
@@ -448,7 +451,18 @@ def draw_bootstrap():
         supplied.append(body)
         x = body.right + 0.6
     well(cell, supplied)
-    channel.join(nmos.pads)
+    # the boosted gate reaches the fingers from below, so that no gate wire runs beside an output wire
+    down = [pad for pad in nmos.gates if pad[0] == "gate"]
+    below = Channel(cell, ["gate"], -1.0, 0)
+    below.join(down)
+    x = below.left - 1.2
+    wire(cell, "m4", x, below.y["gate"], below.left, below.y["gate"], 0.38)
+    wire(cell, "m4", x, channel.y["gate"], channel.left, channel.y["gate"], 0.38)
+    wire(cell, "m3", x, below.y["gate"], x, channel.y["gate"])
+    via(cell, x, below.y["gate"], "m3", "m4")
+    via(cell, x, channel.y["gate"], "m3", "m4")
+    below.label([])
+    channel.join([pad for pad in nmos.pads if pad not in down])
     channel.join(pmos.pads, "m5")
 
     # boost capacitor past the rows, joined to its two tracks
@@ -651,18 +665,22 @@ def draw_cmfb():
     row_right = supplied[-1].right + 0.6
     row_top = max(body.top for _, body in devices.bodies)
 
-    nets = ["vss", "vdd", "p1", "p1b", "p2", "p2b", "vcmref", "vcasc", "vcmfb", "xc", "vcm",
-            "outp", "sense", "outn", "sp", "sr", "sn"]
+    # the switches' clocks below the row, so that no clock wire runs beside sr or sense
+    clocks = ["p1", "p1b", "p2", "p2b"]
+    below = Channel(cell, clocks, -0.4 - 0.6 * len(clocks), 0)
+    down = [pad for pad in devices.pads if pad[0] in clocks]
+    below.join(down)
+    below.label(clocks)
+    nets = ["vss", "vdd", "vcmref", "vcasc", "vcmfb", "xc", "vcm", "outp", "sense", "outn", "sp", "sr", "sn"]
     channel = Channel(cell, nets, row_top + 0.4, 0)
-    channel.join(devices.pads)
+    channel.join([pad for pad in devices.pads if pad not in down])
 
     # capacitors over the tracks
     x = 0.6
     for w, top, bottom in ((5.16, "outp", "sense"), (5.16, "outn", "sense"), (6.32, "sp", "sr"),
                            (6.32, "sn", "sr"), (28.28, "sense", "vss")):
         x = channel.cap(w, x, top, bottom) + 1.64 + 0.6
-    channel.label(["outp", "outn", "vcm", "vcmfb", "p1", "p1b", "p2", "p2b", "vcmref", "vcasc",
-                   "sp", "sn", "sense", "vdd", "vss"])
+    channel.label(["outp", "outn", "vcm", "vcmfb", "vcmref", "vcasc", "sp", "sn", "sense", "vdd", "vss"])
     return cell
 
 

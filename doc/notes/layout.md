@@ -25,3 +25,9 @@ The OTA's first Miller capacitor sat over the left end of its tracks, so its `ou
 
 ## Saturation probes in the gain testbench
 The gain testbench reads `@n.xota.xm9p.nsg13_lv_pmos[vds]` and three more device probes. The extracted OTA is flat and finger by finger (X0, X1, ...), so ngspice stops on those names and the row gives no value. The gain itself needs none of them: a copy of the testbench without the four probes ran on the extracted leaves. The testbench needs those probes made optional, or taken from node voltages, before the row can run on the layout.
+
+## Neighbouring tracks of the two sides
+The first assembly sorted the global tracks by name, so `resp` ran beside `resn`, `o1p` beside `o1n` and `sp` beside `sn`, and the OTA's channel had the same pairs side by side (`outp` and `outn`, `zp` and `zn`). The extraction gave 63 fF between the two outputs and 33 fF from `resp` to the other side's compensation node `zn`. The settling testbench on that extraction (`signoff sim signoff/haysplit.toml settling --corner tt --samples 0`) gave 0.53 mV of residue error 40 ns into amplify at 0 C, against 0.011 mV on the schematic. Each side's nets now lie together, in the OTA and in the assembly, with a vss shield between the sides, and the same run gave 0.055 mV.
+
+## Boosted gate beside the input
+In the bootstrap's channel the boosted gate track ran beside the input track. In `xcmr` the input is vcm, and the extraction gave 10.6 fF from the gate to vcm, so each falling gate kicked vcm just as the CMFB capacitors sampled it. With the side-by-side tracks fixed, the output common mode still settled 12 mV low (588 mV against 600 mV on the schematic) and `cmfb_settling` read 15.2 mV at tt, 0 C. A vss shield now separates the gate track from the input track.
