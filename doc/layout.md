@@ -6,15 +6,17 @@ One half's MDAC is drawn by `layout/mdac.py`, a KLayout Python script that place
 
 ## How a leaf is drawn
 
-Every leaf except the array is one or two rows of devices facing a channel of horizontal Metal4 tracks, one track a net. Each MOS PCell gets a poly gate bar under its fingers and Metal2 straps for source and drain, and its three terminals end in Metal3 pads at distinct x. A straight vertical wire joins each pad to its track: Metal3 for the row under the channel and Metal5 for the row above it, so the two sets never meet. A track starts at the cell's left edge, where its port is labelled, and ends at its last via. Where a summing node or a bootstrap output runs beside other tracks, a vss track lies on each side of it as a shield.
+Every leaf except the array is one or two rows of devices facing a channel of horizontal Metal4 tracks, one track a net. Each MOS PCell gets a poly gate bar under its fingers and Metal2 straps for source and drain, and its three terminals end in Metal3 pads at distinct x. A straight vertical wire joins each pad to its track: Metal3 for the row under the channel and Metal5 for the row above it, so the two sets never meet. A track starts at the cell's left edge, where its port is labelled, and ends at its last via. Each side's nets lie together, with a vss track between the sides and on both sides of the OTA's inputs, its tail, its `vcmfb` and each bootstrap's input and outputs.
+
+The gate wire of a switch would otherwise run up beside the wire of the node it switches, a few micrometres at 0.4 um spacing. In the bootstrap and in `cmfb` the switch gates therefore leave their devices downwards, to tracks of their own under the row: the boosted gate in the bootstrap, and the four clocks in `cmfb`. In `cmfb` this matters because its refresh capacitors are only 60 fF, so 1 fC of clock charge on `sr` or `sense` in each cycle moves the output common mode by about 8 mV.
 
 Long resistors are cut into upright `rppd` segments in series, which LVS merges again. Standard cells stand in a row with 0.8 um gaps, their pins taken up on Metal2, and the rails, wells and implants are drawn through the gaps only.
 
 | cell | what is where |
 |---|---|
-| bootstrap | eight switch fingers at the left, next to the ports, then the boost devices; p-type row above the tracks, boost capacitor at the right |
+| bootstrap | eight switch fingers at the left, next to the ports, then the boost devices; p-type row above the tracks, boost capacitor at the right, the boosted gate's own track under the row |
 | mdacswitch | standard cells under the tracks, the 12 p-type and 12 n-type reference switches in one row above them |
-| cmfb | switches and `MC`, `MC2`, `MD` under the tracks, the five capacitors over them |
+| cmfb | switches and `MC`, `MC2`, `MD` under the tracks, the five capacitors over them, the clocks' tracks under the row |
 | ota | n-type row under the tracks with the input quad in the middle, p-type row and resistors above, Miller capacitors past the right end |
 
 The OTA's input devices are each split in two (16u/0.4u, 4 fingers) and placed A B B A with a shorted dummy at each end and a substrate tap in the middle. The tap in the middle of the quad marks the OTA's axis, and a well tap in the p-type row sits on the same axis. Every device of the p side has its n-side twin mirrored at the same distance on the other side, in both rows: cascodes, output sinks, loads, p-type cascodes and the second-stage drivers.

@@ -31,3 +31,6 @@ The first assembly sorted the global tracks by name, so `resp` ran beside `resn`
 
 ## Boosted gate beside the input
 In the bootstrap's channel the boosted gate track ran beside the input track. In `xcmr` the input is vcm, and the extraction gave 10.6 fF from the gate to vcm, so each falling gate kicked vcm just as the CMFB capacitors sampled it. With the side-by-side tracks fixed, the output common mode still settled 12 mV low (588 mV against 600 mV on the schematic) and `cmfb_settling` read 15.2 mV at tt, 0 C. A vss shield now separates the gate track from the input track.
+
+## Clock charge on the CMFB nodes
+That shield did not move the common mode. The rest came from the switch gates: each device's gate wire ran up to its track 0.6 um from its source wire, so the extraction gave 1.2 fF from `p2` and 1.0 fF from `p1b` to `sr`, 1.3 fF from `p2b` to `sense`, and 3.3 fF from `xcmr`'s boosted gate to each of `sp` and `sn`. The refresh capacitors are 60 fF, so about 1.5 fC of clock charge each cycle takes some 12 mV of output common mode to cancel. The gates of the `cmfb` switches and of the bootstrap fingers now reach their devices from tracks under the row, and those couplings are 0.06 fF, 0.08 fF and 0.6 fF.
