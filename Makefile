@@ -40,10 +40,10 @@ test:
 	python3 -m pytest -q tests
 
 # the whole stage at one corner, printing its figures
-full: netlists
+full: netlists layout
 	signoff sim $(CONFIG) full --corner $(CORNER)
 
-bench: netlists
+bench: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: netlists layout
