@@ -224,10 +224,12 @@ class Channel:
             else:
                 self.y[net] = y
         self.reach = {net: left for net in self.y}
+        self.start = {}
         self.top = bottom + 0.3 + (len(nets) - 1) * pitch + 0.3
 
     def use(self, net, x):
         self.reach[net] = max(self.reach[net], x)
+        self.start[net] = min(self.start.get(net, x), x)
 
     def join(self, pads, metal="m3"):
         """Metal3 from pads below the tracks; pads above use Metal5, so the two sets never meet."""
@@ -256,9 +258,12 @@ class Channel:
 
     def label(self, ports):
         """Draw the tracks, which are as wide as the via pads so that two vias side by side leave
-        no notch, and label the ports."""
+        no notch, and label the ports. A port's track starts at the left edge, any other track
+        at its first via."""
         for net, y in self.y.items():
-            start = self.left - 0.7 if net == "vss" and self.shields else self.left
+            start = self.left if net in ports else self.start.get(net, self.left)
+            if net == "vss" and self.shields:
+                start = self.left - 0.7
             wire(self.cell, "m4", start, y, self.reach[net], y, 0.38)
         end = max(self.reach.values())
         tie = self.left - 0.5
@@ -423,7 +428,10 @@ def draw_bootstrap():
     ptap = (Tap("ptap1"), dict(b="vss"))
     row = [ptap] + fingers[:4] + [ptap] + fingers[4:] + [ptap] + core + [ptap]
     for part, nets in row:
-        x = nmos.add(part, x, 0, nets).right + 0.6
+        body = nmos.add(part, x, 0, nets)
+        if part is core[0][0]:
+            link, core_left = body.right + 0.3, body.left
+        x = body.right + 0.6
     row_right = x
     row_top = max(body.top for _, body in nmos.bodies)
 
@@ -434,7 +442,7 @@ def draw_bootstrap():
     channel = Channel(cell, nets, row_top + 0.4, 0)
     pmos = Row(cell)
     y = channel.top + 0.4
-    x = 1.0
+    x = core_left
     boosted = []
     for part, nets_ in ((Tap("ntap1"), dict(b="boost")),
                         (Device("pmos", 0.5, 0.13, 1), dict(g="gate", d="vdd", s="boost")),
@@ -455,12 +463,9 @@ def draw_bootstrap():
     down = [pad for pad in nmos.gates if pad[0] == "gate"]
     below = Channel(cell, ["gate"], -1.0, 0)
     below.join(down)
-    x = below.left - 1.2
-    wire(cell, "m4", x, below.y["gate"], below.left, below.y["gate"], 0.38)
-    wire(cell, "m4", x, channel.y["gate"], channel.left, channel.y["gate"], 0.38)
-    wire(cell, "m3", x, below.y["gate"], x, channel.y["gate"])
-    via(cell, x, below.y["gate"], "m3", "m4")
-    via(cell, x, channel.y["gate"], "m3", "m4")
+    below.join([("gate", link, channel.y["gate"])])
+    channel.use("gate", link)
+    via(cell, link, channel.y["gate"], "m3", "m4")
     below.label([])
     channel.join([pad for pad in nmos.pads if pad not in down])
     channel.join(pmos.pads, "m5")
