@@ -329,7 +329,8 @@ def draw_capdac():
         if net.startswith("q"):
             offset = (HALF - QUARTER) / 2
             place(cell, quarter, x + offset, y + offset)
-            box(cell, "m5", x - 0.6, y - 0.6, x + HALF + 0.6, y + HALF + 0.6)
+            # only the tab grows, so that the top-plate stripe passes over no more plate than at a half unit
+            box(cell, "m5", x - 0.6, y + HALF / 2 - 0.5, x + offset, y + HALF / 2 + 0.5)
         else:
             place(cell, half, x, y)
         side = net[-1]
@@ -810,13 +811,16 @@ def draw_mdac(schematic="spice/mdac.sp", leaves="build/xschem"):
     instances = {name: (leaf, dict(zip(ports[leaf], nets))) for name, leaf, nets in mdac["instances"]}
 
     # a column of Metal5 tracks, one a net: each side's signals together, the shared nets between
-    # the two sides, and the summing nodes rightmost and well apart
+    # the two sides, and the summing nodes rightmost and well apart. The outputs lie next to the
+    # shared nets and the static references next to the summing nodes.
     used = {nets[port] for leaf, nets in instances.values() for port in PORTS[leaf]}
-    sided = sorted(net for net in used - {"sump", "sumn"} if net[-1] in "pn" and net[:-1] + "p" in used
-                   and net[:-1] + "n" in used and net not in ("p1", "p2"))
+    sided = [net for net in used - {"sump", "sumn"} if net[-1] in "pn" and net[:-1] + "p" in used
+             and net[:-1] + "n" in used and net not in ("p1", "p2")]
+    rank = ["res", "o1", "s", "cf", "qa", "qb", "u1a", "u1b", "u2a", "u2b", "u3a", "u3b", "vin", "vref"]
+    sided.sort(key=lambda net: rank.index(net[:-1]))
     shared = ["vss"] + sorted(used - set(sided) - {"sump", "sumn", "vss", "vdd"}) + ["vdd"]
-    nets = [net for net in sided if net.endswith("p")] + shared
-    nets += [net for net in reversed(sided) if net.endswith("n")]
+    nets = [net for net in reversed(sided) if net.endswith("p")] + shared
+    nets += [net for net in sided if net.endswith("n")]
     beside = ["xinp", "xinn", "xflp", "xfln"]
     edge = max(layout.cell(instances[name][0]).dbbox().width() for name in beside) + 1.0
     track_x = {net: edge + 1.5 + i * 0.6 for i, net in enumerate(nets)}
