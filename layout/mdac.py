@@ -677,7 +677,9 @@ def draw_cmfb():
     down = [pad for pad in devices.pads if pad[0] in clocks]
     below.join(down)
     below.label(clocks)
-    nets = ["vss", "vdd", "vcmref", "vcasc", "vcmfb", "xc", "vcm", "outp", "sense", "outn", "sp", "sr", "sn"]
+    # shields between the sensing nets, so that both sides load sense and sr alike
+    nets = ["vss", "vdd", "vcmref", "vcasc", "vcmfb", "xc", "vcm", "vss", "outp", "vss", "sense", "vss", "outn",
+            "vss", "sp", "vss", "sr", "vss", "sn", "vss"]
     channel = Channel(cell, nets, row_top + 0.4, 0)
     channel.join([pad for pad in devices.pads if pad not in down])
 

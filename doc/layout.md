@@ -43,17 +43,27 @@ The array's bottom-plate wires leave it at the bottom and turn left in a stairca
 
 ## Results
 
-DRC and LVS come from `signoff run signoff/mdac.toml --only drc,lvs,pex` on 2026-12-20, on the layout committed with this section. Every cell has zero errors in the kit's KLayout deck and its Magic extraction matches its schematic in netgen, `mdac` against `spice/mdac.sp` with the leaves' netlists below it. The planted fault `tests/faults/mdac_c1_on_cf.patch`, which lands one C1 unit on Cf's wire, fails LVS (`signoff run signoff/mdac.toml --only lvs,faults`, same day).
+DRC, LVS and extraction come from `signoff run signoff/mdac.toml -j 2` on 2026-12-20, on the layout committed with this section. Every cell has zero errors in the kit's KLayout deck and its Magic extraction matches its schematic in netgen, `mdac` against `spice/mdac.sp` with the leaves' netlists below it. The planted fault `tests/faults/mdac_c1_on_cf.patch`, which lands one C1 unit on Cf's wire, fails LVS in the same run. The run ends OPEN because the row `settling` has no testbench `mdac_settling` yet.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
-| capdac | 5779 | 210.7 |
-| bootstrap | 1528 | 213.6 |
-| mdacswitch | 7307 | 1327.6 |
-| cmfb | 2099 | 111.7 |
-| ota | 6111 | 725.4 |
-| mdac | 93044 | 4897 |
+| capdac | 5779 | 205.2 |
+| bootstrap | 1646 | 167.0 |
+| mdacswitch | 7307 | 1008.2 |
+| cmfb | 2099 | 98.7 |
+| ota | 6420 | 654.6 |
+| mdac | 97180 | 4142.6 |
 
-Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` from the same run, the summing nodes carry 85.3 fF (sump) and 100.8 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp`. The n-side node is larger because its track climbs past the array to the OTA.
+Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` from the same run, the summing nodes carry 84.1 fF (sump) and 98.9 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp` and less than 0.01 fF to `resn`. The n-side node is larger because its track climbs past the array to the OTA. Each unit of the array has about 0.7 fF from its bottom plate to its own top-plate stripe, quarter units included.
 
-With the layout keys in `signoff/haysplit.toml`, a bench that holds a half simulates the whole extracted `mdac`, and the amplify-phase benches simulate the extracted leaves (the run folder's `cells.spice` says "extracted by Magic" for each). The OTA's open-loop gain on the extracted leaves is 65.84 dB at tt and 70 C and 70.73 dB at tt and 0 C (`signoff sim` of `ota_gain` at tt, 2026-12-20). That run used a copy of the testbench without its four saturation probes, because the probes name schematic devices (`@n.xota.xm9p...`) that the flat extraction does not have; the testbench as committed stops on them.
+With the layout keys in `signoff/haysplit.toml`, a testbench that holds a half simulates the whole extracted `mdac`, and the amplify-phase testbenches simulate the extracted leaves (the run folder's `cells.spice` says "extracted by Magic" for each).
+
+| row | tt, 0 C | tt, 70 C | run |
+|---|---|---|---|
+| settling: residue error 40 ns into amplify (mV) | SETTLE0 | SETTLE70 | extracted |
+| cmfb_settling: output common mode 40 ns into amplify (mV) | CM0 | CM70 | extracted |
+| settling (mV) | 0.0107 | 0.0106 | schematic |
+| cmfb_settling (mV) | 1.10 | 5.55 | schematic |
+| ota_gain: lowest open-loop gain (dB) | GAIN0 | GAIN70 | extracted leaves |
+
+The settling rows come from `signoff sim signoff/haysplit.toml settling --corner tt --samples 0 -j 2` on 2026-12-20, the schematic rows with `--schematic` added. The schematics no longer hold their estimated wire loads. The gain comes from `signoff sim` of `ota_gain` at tt on the same day, run from a copy of the testbench without its four saturation probes, because the probes name schematic devices (`@n.xota.xm9p...`) that the flat extraction does not have. The testbench as committed stops on them.
