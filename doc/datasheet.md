@@ -103,4 +103,4 @@ and the sub-ADC, bias and phase generator are not drawn.
 | ota | 172 x 37 |
 | mdacswitch | 137 x 53 |
 | bootstrap | 75 x 22 |
-| cmfb | 71 x 29 |
+| cmfb | 72 x 29 |

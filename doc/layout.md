@@ -6,7 +6,7 @@ One half's MDAC is drawn by `layout/mdac.py`, a KLayout Python script that place
 
 ## How a leaf is drawn
 
-Every leaf except the array is one or two rows of devices facing a channel of horizontal Metal4 tracks, one track a net. Each MOS PCell gets a poly gate bar under its fingers and Metal2 straps for source and drain, and its three terminals end in Metal3 pads at distinct x. A straight vertical wire joins each pad to its track: Metal3 for the row under the channel and Metal5 for the row above it, so the two sets never meet. A track starts at the cell's left edge, where its port is labelled, and ends at its last via. Each side's nets lie together, with a vss track between the sides and on both sides of the OTA's inputs, its tail, its `vcmfb` and each bootstrap's input and outputs.
+Every leaf except the array is one or two rows of devices facing a channel of horizontal Metal4 tracks, one track a net. Each MOS PCell gets a poly gate bar under its fingers and Metal2 straps for source and drain, and its three terminals end in Metal3 pads at distinct x. A straight vertical wire joins each pad to its track: Metal3 for the row under the channel and Metal5 for the row above it, so the two sets never meet. A track starts at the cell's left edge, where its port is labelled, and ends at its last via. Each side's nets lie together, with a vss track between the sides and on both sides of the OTA's inputs, its tail, its `vcmfb`, each bootstrap's input and outputs, and each of the CMFB's sensing nets.
 
 The gate wire of a switch would otherwise run up beside the wire of the node it switches, a few micrometres at 0.4 um spacing. In the bootstrap and in `cmfb` the switch gates therefore leave their devices downwards, to tracks of their own under the row: the boosted gate in the bootstrap, and the four clocks in `cmfb`. In `cmfb` this matters because its refresh capacitors are only 60 fF, so 1 fC of clock charge on `sr` or `sense` in each cycle moves the output common mode by about 8 mV.
 
@@ -50,9 +50,9 @@ DRC, LVS and extraction come from `signoff run signoff/mdac.toml -j 2` on 2026-1
 | capdac | 5779 | 205.2 |
 | bootstrap | 1646 | 167.0 |
 | mdacswitch | 7307 | 1008.2 |
-| cmfb | 2099 | 98.7 |
+| cmfb | 2119 | 162.4 |
 | ota | 6420 | 654.6 |
-| mdac | 97180 | 4142.6 |
+| mdac | 97180 | 4196.7 |
 
 Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` from the same run, the summing nodes carry 84.1 fF (sump) and 98.9 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp` and less than 0.01 fF to `resn`. The n-side node is larger because its track climbs past the array to the OTA. Each unit of the array has about 0.7 fF from its bottom plate to its own top-plate stripe, quarter units included.
 
