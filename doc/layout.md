@@ -6,7 +6,7 @@ One half's MDAC is drawn by `layout/mdac.py`, a KLayout Python script that place
 
 ## How a leaf is drawn
 
-Every leaf except the array is one or two rows of devices facing a channel of horizontal Metal4 tracks, one track a net. Each MOS PCell gets a poly gate bar under its fingers and Metal2 straps for source and drain, and its three terminals end in Metal3 pads at distinct x. A straight vertical wire joins each pad to its track: Metal3 for the row under the channel and Metal5 for the row above it, so the two sets never meet. A track starts at the cell's left edge, where its port is labelled, and ends at its last via. Each side's nets lie together, with a vss track between the sides and on both sides of the OTA's inputs, its tail, its `vcmfb`, each bootstrap's input and outputs, and each of the CMFB's sensing nets.
+Every leaf except the array is one or two rows of devices facing a channel of horizontal Metal4 tracks, one track a net. Each MOS PCell gets a poly gate bar under its fingers and Metal2 straps for source and drain, and its three terminals end in Metal3 pads at distinct x. A straight vertical wire joins each pad to its track: Metal3 for the row under the channel and Metal5 for the row above it, so the two sets never meet. A port's track starts at the cell's left edge, where the port is labelled, any other track starts at its first via, and every track ends at its last via. Each side's nets lie together, with a vss track between the sides and on both sides of the OTA's inputs, its tail, its `vcmfb`, each bootstrap's input and outputs, and each of the CMFB's sensing nets.
 
 The gate wire of a switch would otherwise run up beside the wire of the node it switches, a few micrometres at 0.4 um spacing. In the bootstrap and in `cmfb` the switch gates therefore leave their devices downwards, to tracks of their own under the row: the boosted gate in the bootstrap, and the four clocks in `cmfb`. In `cmfb` this matters because its refresh capacitors are only 60 fF, so 1 fC of clock charge on `sr` or `sense` in each cycle moves the output common mode by about 8 mV.
 
@@ -37,9 +37,9 @@ The top plates run on TopMetal1 only. A 1.64 um stripe joins the units of a colu
 
 ## Assembly
 
-A column of vertical Metal5 tracks, one a net, runs through the middle of `mdac`. Each leaf's ports are the ends of its Metal4 tracks, and a Metal4 stub carries each one to its net's track. Right of the tracks sit, from the bottom up, the reference switches (`xdac`), the array, the top-plate switch `xtop`, the OTA, the two shorting switches, `cmfb` and `xcmr`. Left of the tracks, beside the array, sit the bootstrapped input and flip-around switches (`xinp`, `xinn`, `xflp`, `xfln`), turned left for right so that their ports face the tracks. The switches thus line three edges of the array: the input and flip-around switches its left edge, the reference switches its bottom edge and the top-plate switch its top edge.
+A column of vertical Metal5 tracks, one a net, runs through the middle of `mdac`. Each leaf's ports are the ends of its Metal4 tracks, and a Metal4 stub carries each one to its net's track. Right of the tracks sit, from the bottom up, the reference switches (`xdac`), the array, the top-plate switch `xtop`, the OTA, `cmfb`, the two shorting switches and `xcmr`. Left of the tracks, beside the array, sit the bootstrapped input and flip-around switches (`xinp`, `xinn`, `xflp`, `xfln`), turned left for right so that their ports face the tracks. The switches thus line three edges of the array: the input and flip-around switches its left edge, the reference switches its bottom edge and the top-plate switch its top edge.
 
-The array's bottom-plate wires leave it at the bottom and turn left in a staircase, where the wire furthest right turns lowest so that no turn crosses another wire. The two summing-node tracks are the rightmost, 3 um from each other and from the rest, and reach the array's spines on TopMetal1.
+The array's bottom-plate wires leave it at the bottom and turn left in a staircase, where the wire furthest right turns lowest so that no turn crosses another wire. The global tracks keep each side's nets together, the outputs next to the shared nets in the middle and the static references at the outer ends. The two summing-node tracks are the rightmost, 3 um from each other and from the references, and reach the array's spines on TopMetal1.
 
 ## Results
 
