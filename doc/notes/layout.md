@@ -34,3 +34,9 @@ In the bootstrap's channel the boosted gate track ran beside the input track. In
 
 ## Clock charge on the CMFB nodes
 That shield did not move the common mode. The rest came from the switch gates: each device's gate wire ran up to its track 0.6 um from its source wire, so the extraction gave 1.2 fF from `p2` and 1.0 fF from `p1b` to `sr`, 1.3 fF from `p2b` to `sense`, and 3.3 fF from `xcmr`'s boosted gate to each of `sp` and `sn`. The refresh capacitors are 60 fF, so about 1.5 fC of clock charge each cycle takes some 12 mV of output common mode to cancel. The gates of the `cmfb` switches and of the bootstrap fingers now reach their devices from tracks under the row, and those couplings are 0.06 fF, 0.08 fF and 0.6 fF.
+
+## Output track beside a summing node
+With the global tracks grouped by side, the n group ended next to the sumn track, and `resn` ran 5.4 um from it for 56 um. The extraction gave 0.52 fF from sumn to `resn`, which lies in parallel with Cf on the n side only and would lower that side's gain by about 0.3%. The outputs now sit next to the shared nets in the middle and the static references next to the summing nodes, and the coupling is below 0.01 fF.
+
+## Sensing nets side by side in the CMFB
+In `cmfb` the track `sr` lay between `sp` and `sn` and `sense` between `outp` and `outn`, but the tracks ran to different lengths, so the two sides coupled 7.6 fF and 9.6 fF onto `sr`. The common mode then settled about 3 mV apart after positive and negative residues. Each of these tracks now has a vss track on both sides.
