@@ -60,10 +60,12 @@ With the layout keys in `signoff/haysplit.toml`, a testbench that holds a half s
 
 | row | tt, 0 C | tt, 70 C | run |
 |---|---|---|---|
-| settling: residue error 40 ns into amplify (mV) | SETTLE0 | SETTLE70 | extracted |
-| cmfb_settling: output common mode 40 ns into amplify (mV) | CM0 | CM70 | extracted |
+| settling: residue error 40 ns into amplify (mV) | 0.033 | 0.035 | extracted |
+| cmfb_settling: output common mode 40 ns into amplify (mV) | 7.4 | 14.5 | extracted |
 | settling (mV) | 0.0107 | 0.0106 | schematic |
 | cmfb_settling (mV) | 1.10 | 5.55 | schematic |
-| ota_gain: lowest open-loop gain (dB) | GAIN0 | GAIN70 | extracted leaves |
+| ota_gain: lowest open-loop gain (dB) | 70.73 | 65.83 | extracted leaves |
+
+The residue settles well inside the specification's 0.5 mV on the extraction, three times slower than on the schematic. The output common mode does not: it settles about 6 mV (0 C) and 12 mV (70 C) above 600 mV, against 0.5 mV and 5 mV on the schematic, so `cmfb_settling` misses the specification's 10 mV at 70 C. The notes on the drawn MDAC trace how the clock charge on the CMFB's nodes first put it 12 mV low and how moving the switch gates removed that. The cause of the remaining offset is not found yet.
 
 The settling rows come from `signoff sim signoff/haysplit.toml settling --corner tt --samples 0 -j 2` on 2026-12-20, the schematic rows with `--schematic` added. The schematics no longer hold their estimated wire loads. The gain comes from `signoff sim` of `ota_gain` at tt on the same day, run from a copy of the testbench without its four saturation probes, because the probes name schematic devices (`@n.xota.xm9p...`) that the flat extraction does not have. The testbench as committed stops on them.

@@ -40,3 +40,6 @@ With the global tracks grouped by side, the n group ended next to the sumn track
 
 ## Sensing nets side by side in the CMFB
 In `cmfb` the track `sr` lay between `sp` and `sn` and `sense` between `outp` and `outn`, but the tracks ran to different lengths, so the two sides coupled 7.6 fF and 9.6 fF onto `sr`. The common mode then settled about 3 mV apart after positive and negative residues. Each of these tracks now has a vss track on both sides.
+
+## Common-mode offset still open
+After these changes the extracted MDAC's output common mode settles about 6 mV above 600 mV at tt, 0 C and 12 mV above at 70 C (`signoff sim signoff/haysplit.toml settling --corner tt --samples 0`, 2026-12-20), against 0.5 mV and 5 mV on the schematic, so `cmfb_settling` reads 7.4 mV and 14.5 mV against the specification's 10 mV. The residue itself settles to 0.035 mV. The offset has the opposite sign to the one the clock couplings gave, and the largest couplings left on `sr`, `sense`, `sp` and `sn` are below 0.7 fF. Candidates not yet checked are the bootstrap fingers' own gate wiring to `sp` and `sn` in `xcmr` and the larger drain and source areas that the extraction gives the CMFB's dummy switches. A testbench that prints `sense` and `sr` at the end of each phase would separate them.
