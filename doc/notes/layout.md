@@ -33,7 +33,7 @@ The first assembly sorted the global tracks by name, so `resp` ran beside `resn`
 In the bootstrap's channel the boosted gate track ran beside the input track. In `xcmr` the input is vcm, and the extraction gave 10.6 fF from the gate to vcm, so each falling gate kicked vcm just as the CMFB capacitors sampled it. With the side-by-side tracks fixed, the output common mode still settled 12 mV low (588 mV against 600 mV on the schematic) and `cmfb_settling` read 15.2 mV at tt, 0 C. A vss shield now separates the gate track from the input track.
 
 ## Clock charge on the CMFB nodes
-That shield did not move the common mode. The rest came from the switch gates: each device's gate wire ran up to its track 0.6 um from its source wire, so the extraction gave 1.2 fF from `p2` and 1.0 fF from `p1b` to `sr`, 1.3 fF from `p2b` to `sense`, and 3.3 fF from `xcmr`'s boosted gate to each of `sp` and `sn`. The refresh capacitors are 60 fF, so about 1.5 fC of clock charge each cycle takes some 12 mV of output common mode to cancel. The gates of the `cmfb` switches and of the bootstrap fingers now reach their devices from tracks under the row, and those couplings are 0.06 fF, 0.08 fF and 0.6 fF.
+That shield did not move the common mode. The rest came from the switch gates: each device's gate wire ran up to its track 0.6 um from its source wire, so the extraction gave 1.2 fF from `p2` and 1.0 fF from `p1b` to `sr`, 1.3 fF from `p2b` to `sense`, and 3.3 fF from `xcmr`'s boosted gate to each of `sp` and `sn`. The refresh capacitors are 60 fF, so about 1.5 fC of clock charge each cycle takes some 12 mV of output common mode to cancel. The gates of the `cmfb` switches and of the bootstrap fingers now reach their devices from tracks under the row, and, with the bootstrap's p-type row moved over its core so that the boosted gate's upper track no longer runs beside the output tracks, those couplings are 0.06 fF, 0.08 fF and 0.2 fF.
 
 ## Output track beside a summing node
 With the global tracks grouped by side, the n group ended next to the sumn track, and `resn` ran 5.4 um from it for 56 um. The extraction gave 0.52 fF from sumn to `resn`, which lies in parallel with Cf on the n side only and would lower that side's gain by about 0.3%. The outputs now sit next to the shared nets in the middle and the static references next to the summing nodes, and the coupling is below 0.01 fF.
@@ -42,4 +42,4 @@ With the global tracks grouped by side, the n group ended next to the sumn track
 In `cmfb` the track `sr` lay between `sp` and `sn` and `sense` between `outp` and `outn`, but the tracks ran to different lengths, so the two sides coupled 7.6 fF and 9.6 fF onto `sr`. The common mode then settled about 3 mV apart after positive and negative residues. Each of these tracks now has a vss track on both sides.
 
 ## Common-mode offset still open
-After these changes the extracted MDAC's output common mode settles about 6 mV above 600 mV at tt, 0 C and 12 mV above at 70 C (`signoff sim signoff/haysplit.toml settling --corner tt --samples 0`, 2026-12-20), against 0.5 mV and 5 mV on the schematic, so `cmfb_settling` reads 7.4 mV and 14.5 mV against the specification's 10 mV. The residue itself settles to 0.035 mV. The offset has the opposite sign to the one the clock couplings gave, and the largest couplings left on `sr`, `sense`, `sp` and `sn` are below 0.7 fF. Candidates not yet checked are the bootstrap fingers' own gate wiring to `sp` and `sn` in `xcmr` and the larger drain and source areas that the extraction gives the CMFB's dummy switches. A testbench that prints `sense` and `sr` at the end of each phase would separate them.
+After these changes the extracted MDAC's output common mode settles about 6 mV above 600 mV at tt, 0 C and 12 mV above at 70 C (`signoff sim signoff/haysplit.toml settling --corner tt --samples 0`, 2026-12-20), against 0.5 mV and 5 mV on the schematic, so `cmfb_settling` reads 7.4 mV and 14.5 mV against the specification's 10 mV. The residue itself settles to 0.035 mV. The offset has the opposite sign to the one the clock couplings gave, and the largest couplings from clocks and boosted gates left on `sr`, `sense`, `sp` and `sn` are 0.3 fF. Candidates not yet checked are the bootstrap fingers' own gate wiring to `sp` and `sn` in `xcmr` and the larger drain and source areas that the extraction gives the CMFB's dummy switches. A testbench that prints `sense` and `sr` at the end of each phase would separate them.
