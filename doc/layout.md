@@ -69,3 +69,5 @@ With the layout keys in `signoff/haysplit.toml`, a testbench that holds a half s
 The residue settles well inside the specification's 0.5 mV on the extraction, three times slower than on the schematic. The output common mode does not: it settles about 6 mV (0 C) and 12 mV (70 C) above 600 mV, against 0.5 mV and 5 mV on the schematic, so `cmfb_settling` misses the specification's 10 mV at 70 C. The notes on the drawn MDAC trace how the clock charge on the CMFB's nodes first put it 12 mV low and how moving the switch gates removed that. The cause of the remaining offset is not found yet.
 
 The settling rows come from `signoff sim signoff/haysplit.toml settling --corner tt --samples 0 -j 2` on 2026-12-20, the schematic rows with `--schematic` added. The schematics no longer hold their estimated wire loads. The gain comes from `signoff sim` of `ota_gain` at tt on the same day, run from a copy of the testbench without its four saturation probes, because the probes name schematic devices (`@n.xota.xm9p...`) that the flat extraction does not have. The testbench as committed stops on them.
+
+Because the amplify testbenches now simulate the extracted OTA, the planted fault `tests/faults/ota_miller_small.patch` shrinks the Miller capacitors in the layout script as well as in the schematic, and its build remakes the layout. On the patched copy the phase margin falls to 32.6 deg at tt (`signoff run signoff/haysplit.toml --only faults -j 2`, 2026-12-20; the run was stopped before its clean reference run had finished).
