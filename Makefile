@@ -11,7 +11,10 @@ JOBS ?= $(shell nproc)
 # the measurements run in the project's own Python, which .ci/setup installs
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all netlists test full bench signoff crossed plots pending clean
+# KLayout's Python, which reads the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all netlists layout picture test full bench signoff crossed plots pending clean
 
 all: netlists
 
@@ -24,23 +27,32 @@ build/xschem/%.spice: xschem/%.sch
 		--rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
 
+# the drawn MDAC, remade on every call because it takes seconds
+layout: netlists
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/mdac.py build/layout/mdac.gds
+
+# the datasheet's picture of the drawn MDAC
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/mdac.gds mdac doc/mdac_layout.png 560
+
 test:
 	python3 -m pytest -q tests
 
 # the whole stage at one corner, printing its figures
-full: netlists
+full: netlists layout
 	signoff sim $(CONFIG) full --corner $(CORNER)
 
-bench: netlists
+bench: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # each block's shortest bench at the crossed corners, outside CI; results in doc/corners.md
 CROSSED := sf,fs,ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
 CROSSED_BENCHES := ota_gain loop startup switch dac comparator subadc settling
-crossed: netlists
+crossed: netlists layout
 	@mkdir -p build/crossed
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) \
 		--out build/crossed/runs >build/crossed/summary.txt 2>&1; \
