@@ -659,13 +659,13 @@ def draw_cmfb():
         (Device("nmos", 0.3, 0.13, 1), dict(g="p2", d="sense", s="sr")),
         (Device("nmos", 0.15, 0.13, 1), dict(g="p2b", d="sense", s="sense")),
         (Device("nmos", 4.0, 1.0, 1), dict(g="sense", d="xc", s="vss")),
-        (Device("nmos", 16.0, 0.5, 4), dict(g="vcasc", d="vcmfb", s="xc")),
+        (Device("nmos", 16.0, 0.5, 1), dict(g="vcasc", d="vcmfb", s="xc")),
         (Tap("ptap1"), dict(b="vss")),
     ]
     for part, nets in parts:
         x = devices.add(part, x, 0, nets).right + 0.6
     x += 1.2
-    supplied = [devices.add(Device("pmos", 6.0, 0.5, 2), x, 0, dict(g="vcmfb", d="vcmfb", s="vdd"))]
+    supplied = [devices.add(Device("pmos", 6.0, 0.5, 1), x, 0, dict(g="vcmfb", d="vcmfb", s="vdd"))]
     supplied.append(devices.add(Tap("ntap1"), supplied[0].right + 0.6, 0, dict(b="vdd")))
     well(cell, supplied)
     row_right = supplied[-1].right + 0.6

@@ -41,5 +41,16 @@ With the global tracks grouped by side, the n group ended next to the sumn track
 ## Sensing nets side by side in the CMFB
 In `cmfb` the track `sr` lay between `sp` and `sn` and `sense` between `outp` and `outn`, but the tracks ran to different lengths, so the two sides coupled 7.6 fF and 9.6 fF onto `sr`. The common mode then settled about 3 mV apart after positive and negative residues. Each of these tracks now has a vss track on both sides.
 
-## Common-mode offset still open
-After these changes the extracted MDAC's output common mode settles about 6 mV above 600 mV at tt, 0 C and 12 mV above at 70 C (`signoff sim signoff/haysplit.toml settling --corner tt --samples 0`, 2026-12-20), against 0.5 mV and 5 mV on the schematic, so `cmfb_settling` reads 7.4 mV and 14.5 mV against the specification's 10 mV. The residue itself settles to 0.035 mV. The offset has the opposite sign to the one the clock couplings gave, and the largest couplings from clocks and boosted gates left on `sr`, `sense`, `sp` and `sn` are 0.3 fF. Candidates not yet checked are the bootstrap fingers' own gate wiring to `sp` and `sn` in `xcmr` and the larger drain and source areas that the extraction gives the CMFB's dummy switches. A testbench that prints `sense` and `sr` at the end of each phase would separate them.
+## Fingers that the schematic did not have
+After the couplings above were gone, the extracted MDAC's output common mode still settled about
+6 mV above 600 mV at tt, 0 C and 12 mV above at 70 C, against 0.5 mV and 5 mV on the schematic,
+so `cmfb_settling` read 7.4 mV and 14.5 mV. Deleting every extracted capacitor from the MDAC moved
+it by only 1 mV, so the wires were not the cause. Simulating the schematic MDAC with one extracted
+leaf at a time put all of it in `cmfb` (8.9 mV of final common mode at tt, 27 C against 2.9 mV).
+The script had drawn the diode `MD` as two 3 um fingers and the cascode `MC2` as four 4 um
+fingers, where the schematic has one finger each. LVS merges parallel fingers, so it passed, but
+a narrower finger has another threshold. `MD` sets the OTA loads through a mirror whose other side
+has 6 um fingers, and `MC2` sets the drain of `MC`, so both moved the current `MC` must carry and
+with it the common mode that the loop settles to. Both devices are now drawn as in the schematic,
+one finger each. The same leaf-by-leaf run then gives 3.1 mV, and the extracted MDAC 1.6 mV at
+0 C and 7.7 mV at 70 C (`signoff sim signoff/mdac.toml mdac_settling --corner tt`, 2026-12-20).
