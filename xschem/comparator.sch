@@ -23,12 +23,12 @@ C {lab_pin.sym} 20 -150 2 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -180 2 0 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -180 0 0 {name=M2 l=1.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 C {lab_pin.sym} 220 -210 2 0 {name=l5 lab=x}
-C {lab_pin.sym} 180 -180 0 0 {name=l6 lab=refn}
+C {lab_pin.sym} 180 -180 0 0 {name=l6 lab=gatern}
 C {lab_pin.sym} 220 -150 2 0 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -180 2 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -180 0 0 {name=M3 l=1.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 C {lab_pin.sym} 420 -210 2 0 {name=l9 lab=y}
-C {lab_pin.sym} 380 -180 0 0 {name=l10 lab=refp}
+C {lab_pin.sym} 380 -180 0 0 {name=l10 lab=gaterp}
 C {lab_pin.sym} 420 -150 2 0 {name=l11 lab=tail}
 C {lab_pin.sym} 420 -180 2 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=M4 l=1.25u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.36p ad=4.56p ps=38.12u pd=25.52u}
@@ -269,25 +269,25 @@ C {lab_pin.sym} 1820 950 2 0 {name=l189 lab=en}
 C {lab_pin.sym} 1780 980 0 0 {name=l190 lab=late}
 C {lab_pin.sym} 1820 1010 2 0 {name=l191 lab=vss}
 C {lab_pin.sym} 1820 980 2 0 {name=l192 lab=vss}
-T {input network: the same 4/0.13 um transmission gates and 401 fF as a refmux output, always on. At a threshold each signal gate and the reference gate on the other side sit at the same voltage behind the same network, so they dip alike while the comparator decides} 1000 -320 0 0 0.3 0.3 {}
+T {hold networks: all four gates track their inputs through 4/0.13 um transmission gates onto 401 fF while clk is low, and float from the strobe on. The decision then draws its charge from four equal floating nodes, whatever drives them} 1000 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -180 0 0 {name=M49 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1020 -210 2 0 {name=l193 lab=inp}
-C {lab_pin.sym} 980 -180 0 0 {name=l194 lab=vdd}
+C {lab_pin.sym} 980 -180 0 0 {name=l194 lab=clkb}
 C {lab_pin.sym} 1020 -150 2 0 {name=l195 lab=gatep}
 C {lab_pin.sym} 1020 -180 2 0 {name=l196 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -180 0 0 {name=M50 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1220 -210 2 0 {name=l197 lab=gatep}
-C {lab_pin.sym} 1180 -180 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 1180 -180 0 0 {name=l198 lab=clk}
 C {lab_pin.sym} 1220 -150 2 0 {name=l199 lab=inp}
 C {lab_pin.sym} 1220 -180 2 0 {name=l200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -180 0 0 {name=M51 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1420 -210 2 0 {name=l201 lab=inn}
-C {lab_pin.sym} 1380 -180 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 1380 -180 0 0 {name=l202 lab=clkb}
 C {lab_pin.sym} 1420 -150 2 0 {name=l203 lab=gaten}
 C {lab_pin.sym} 1420 -180 2 0 {name=l204 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -180 0 0 {name=M52 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1620 -210 2 0 {name=l205 lab=gaten}
-C {lab_pin.sym} 1580 -180 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 1580 -180 0 0 {name=l206 lab=clk}
 C {lab_pin.sym} 1620 -150 2 0 {name=l207 lab=inn}
 C {lab_pin.sym} 1620 -180 2 0 {name=l208 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1800 -180 0 0 {name=CIP model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
@@ -296,3 +296,29 @@ C {lab_pin.sym} 1800 -150 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1900 -180 0 0 {name=CIN model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -210 0 0 {name=l211 lab=gaten}
 C {lab_pin.sym} 1900 -150 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -480 0 0 {name=M53 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1020 -510 2 0 {name=l301 lab=refp}
+C {lab_pin.sym} 980 -480 0 0 {name=l302 lab=clkb}
+C {lab_pin.sym} 1020 -450 2 0 {name=l303 lab=gaterp}
+C {lab_pin.sym} 1020 -480 2 0 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -480 0 0 {name=M54 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1220 -510 2 0 {name=l305 lab=gaterp}
+C {lab_pin.sym} 1180 -480 0 0 {name=l306 lab=clk}
+C {lab_pin.sym} 1220 -450 2 0 {name=l307 lab=refp}
+C {lab_pin.sym} 1220 -480 2 0 {name=l308 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -480 0 0 {name=M55 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1420 -510 2 0 {name=l309 lab=refn}
+C {lab_pin.sym} 1380 -480 0 0 {name=l310 lab=clkb}
+C {lab_pin.sym} 1420 -450 2 0 {name=l311 lab=gatern}
+C {lab_pin.sym} 1420 -480 2 0 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -480 0 0 {name=M56 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1620 -510 2 0 {name=l313 lab=gatern}
+C {lab_pin.sym} 1580 -480 0 0 {name=l314 lab=clk}
+C {lab_pin.sym} 1620 -450 2 0 {name=l315 lab=refn}
+C {lab_pin.sym} 1620 -480 2 0 {name=l316 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1800 -480 0 0 {name=CRP model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -510 0 0 {name=l317 lab=gaterp}
+C {lab_pin.sym} 1800 -450 0 0 {name=l318 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 -480 0 0 {name=CRN model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -510 0 0 {name=l319 lab=gatern}
+C {lab_pin.sym} 1900 -450 0 0 {name=l320 lab=vss}
