@@ -60,8 +60,8 @@ Vref/128, so D counts 1024 steps over Vref of input.
 | p1e | falls 0.5 ns ahead of p1; the sampling instant | |
 | p2, amplify | rises about 1 ns after p1 falls | about 48 ns |
 
-The top plates open on p1e and the bottom plates on p1. The comparators strobe when p1e falls
-and hold their decisions through p2. In p1 the OTA's outputs and its first-stage outputs are
+The top plates open on p1e and the bottom plates on p1. The comparators strobe when p1e falls,
+hold their four gate voltages from that edge, and hold their decisions through p2. In p1 the OTA's outputs and its first-stage outputs are
 shorted, so each amplify phase starts from zero.
 
 ## Blocks
@@ -75,7 +75,7 @@ shorted, so each amplify phase starts from zero.
 | cmfb | switched-capacitor common-mode feedback, refreshed in p1 |
 | capdac | cap_cmim half units of 75 fF and quarter units of 37.5 fF, Cf = Cu = 150 fF |
 | mdacswitch | reference switches, their decode and the mode register |
-| comparator | four-input StrongARM with one shared tail and a set-reset latch |
+| comparator | four-input StrongARM with one shared tail, a track-and-hold network on each of its four gates and a set-reset latch |
 | ladder | 16 rppd segments from VREFP to VREFN with tap and reference decoupling |
 | refmux | transmission gates that pick a comparator's tap pair by mode |
 

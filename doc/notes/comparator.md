@@ -93,3 +93,41 @@ comparator: the step that clears q ends 6.5 ns before the measured strobe, and n
 gates lag by about 3.3 ns at ss, so a few millivolts of that step are still on the gates. The locked
 offset row is judged at tt, where the lag is 0.6 ns. Moving the second strobe later would remove it,
 at the cost of longer runs, and has not been run yet.
+
+## Hold network on all four gates
+
+The sub-ADC bench with its real input load showed that the always-on input network was matched
+only while nothing recovered during the decision. At ff the transmission gates let the signal gate
+recover from the stiff input while the reference gate recovered from a ladder tap that sagged under
+the same charge, and the lowest shifted threshold read 9 mV inside (the waveforms are in the
+Sub-ADC notes, Thresholds compressed at the fast corner). All four gates now sit on 401 fF behind
+4/0.13 um transmission gates that conduct while clk is low and open at the strobe, the NMOS driven
+by clkb and the PMOS by clk. The NMOS gates share clkb with the tail's enable, so they are off
+before the tail turns on. The two
+reference gates get the same network as the signal gates, so the refmux output and its 401 fF now
+only feed the hold capacitor while the comparator tracks. At a threshold the two conducting gates
+start from the same voltage on equal floating nodes, so their dips match at every corner and for
+any source impedance.
+
+Forty samples at tt (`signoff sim signoff/haysplit.toml comparator --corner tt --samples 40`,
+2026-12-20, schematic) give an offset sigma of 2.31 mV at the outer shifted threshold and 1.63 mV
+at zero, against 2.27 and 1.92 mV with the always-on network. The hold costs some speed, because
+clkb now also drives the four NMOS gates of the hold network and the held gates sag through the
+decision instead of recovering. Single runs of the comparator deck with each corner's models and
+no mismatch (2026-12-20) gave the following.
+
+| corner | decision, before | decision, with the hold | outer offset, before | outer offset, with the hold |
+|---|---|---|---|---|
+| tt | 1.40 ns | 1.43 ns | 2.29 mV | 1.54 mV |
+| ss, 0 C, 1.14 V | 1.69 ns | 1.76 ns | 1.74 mV | 4.04 mV |
+| ff, 70 C, 1.26 V | 1.43 ns | 1.58 ns | 3.18 mV | 0.33 mV |
+
+At tt p2 rises about 1.3 ns after the strobe, so even the ss decision lands only about half a
+nanosecond into the 3 ns in which the DAC must settle, but ff now also sits above the 1.5 ns we
+aimed for. A larger clkb inverter would win some of it back and has not been tried. The dac and
+whole-stage benches have not been run with the hold yet. The nominal offsets at ss in this bench (4.0 mV outer and 10.5 mV at zero, from 1.7 and
+5.7 mV) grew for the reason given above for the zero threshold. The bench leaves the gates only
+about 7 ns to track after the first strobe, and near 0.6 V the transmission gates have a time
+constant of about 3.3 ns at ss, now on the reference gates as well. In the sub-ADC the gates
+track through the whole of p1, and the thresholds at ss stay within 1.5 mV of ideal.
+
