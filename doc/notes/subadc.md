@@ -85,20 +85,22 @@ bisection bench does not print them, and the settling has not been measured agai
 With the matched input network, the earlier stepping bench (700 fF per input, 8 mV steps) still
 pulled the outer thresholds inward at ff, 1.26 V, 70 C: plain -288.5, -171.5, -54.5, 54.5, 171.5
 and 288.5 mV, shifted -226, -109, 0, 109, 226 and 359 mV. The lowest shifted threshold sat 24 mV
-inside, against the 25 mV it tolerates. With the real input load and bisection, the same circuit
-gives -241.5 mV for that threshold at ff (9 mV inside).
+inside, against the 25 mV it tolerates. A shortened copy of the new bench, which bisects only that
+threshold at ff with the real input load (ngspice on the bench's circuit, reltol 1e-4,
+2026-12-20), gives -241.5 mV for the same circuit, 9 mV inside.
 
 The cause is the recovery of the gates while the comparator decides. At the lowest shifted
 threshold the conducting gates are the signal gate on `inn` and the reference gate on `refn`,
 both near 0.725 V. Both dip as the tail falls, and both recover through their 4/0.13 um
 transmission gates during the decision. The signal gate recovers from the input, which holds
 still behind 50 ohm and several picofarads. The reference gate recovers from ladder tap t12, which
-has only 75 fF and is pulled down by the very charge it supplies. In the ff run with the real load
-(input at -241 mV), the signal gate fell to 0.617 V 0.6 ns after the strobe and was back at
+has only 75 fF and is pulled down by the very charge it supplies. In that run, with the input at
+-241 mV, the signal gate fell to 0.617 V 0.6 ns after the strobe and was back at
 0.632 V at 1 ns, while the reference gate fell to 0.594 and then 0.577 V, following the tap down
-from 0.726 to 0.579 V. The input itself did not move. The reference side is weaker by 23 to 55 mV during the decision, so the
-comparator trips with less input than the references ask for. The transmission gates conduct best
-and the channel charge is largest at ff, which is why the error was largest there.
+from 0.726 to 0.579 V. The input itself did not move. The reference side is weaker by 23 to
+55 mV during the decision, so the comparator trips with less input than the references ask for.
+The transmission gates conduct best and the channel charge is largest at ff, which we take to be
+why the error was largest there. We did not repeat the waveform run at tt or ss.
 
 We fixed it in the comparator by turning its input network into a hold network on all four gates.
 Each gate, the two signal gates and now also the two reference gates, sits on 401 fF behind a
@@ -106,10 +108,10 @@ Each gate, the two signal gates and now also the two reference gates, sits on 40
 decision the four input devices draw their charge from four equal floating nodes, and at a
 threshold the two conducting gates start from the same voltage, so they dip alike whatever drives
 them. The charge comes back when the comparator resets a few ns later, and the gates track again
-from the next p1. In the same ff run the held signal and reference gates of that comparator ended
+from the next p1. In the same shortened run with the hold network the held signal and reference gates of that comparator ended
 within 0.2 mV of each other after the reset, the refmux output followed its tap within 0.1 mV
 through the decision, and tap t12 moved by less than 4 mV. The lowest shifted threshold moved
-from -241.5 to -249.5 mV at ff (reltol 1e-4, and the same with 1e-3). The hold also keeps the
+from -241.5 to -249.5 mV at ff (reltol 1e-4, and the same with 1e-3, which the bench uses). The hold also keeps the
 kick of the MDAC's sampling switches, which opens 0.5 ns after the strobe, off the decision.
 
 The full bench gives the following with the hold network.
