@@ -124,7 +124,9 @@ no mismatch (2026-12-20) gave the following.
 
 At tt p2 rises about 1.3 ns after the strobe, so even the ss decision lands only about half a
 nanosecond into the 3 ns in which the DAC must settle, but ff now also sits above the 1.5 ns we
-aimed for. A larger clkb inverter would win some of it back and has not been tried. The dac and
+aimed for. With a three times wider clkb inverter the same nominal runs gave 1.54 ns at ff and
+1.70 ns at ss, so most of the loss comes from the sagging gates. That inverter is not in the
+schematic, since its offset samples and sub-ADC runs have not been made. The dac and
 whole-stage benches have not been run with the hold yet. The nominal offsets at ss in this bench (4.0 mV outer and 10.5 mV at zero, from 1.7 and
 5.7 mV) grew for the reason given above for the zero threshold. The bench leaves the gates only
 about 7 ns to track after the first strobe, and near 0.6 V the transmission gates have a time
