@@ -126,8 +126,13 @@ At tt p2 rises about 1.3 ns after the strobe, so even the ss decision lands only
 nanosecond into the 3 ns in which the DAC must settle, but ff now also sits above the 1.5 ns we
 aimed for. With a three times wider clkb inverter the same nominal runs gave 1.54 ns at ff and
 1.70 ns at ss, so most of the loss comes from the sagging gates. That inverter is not in the
-schematic, since its offset samples and sub-ADC runs have not been made. The dac and
-whole-stage benches have not been run with the hold yet. The nominal offsets at ss in this bench (4.0 mV outer and 10.5 mV at zero, from 1.7 and
+schematic, since its offset samples and sub-ADC runs have not been made.
+
+The hold networks also load the strobe. Each comparator now puts four 4/0.13 um PMOS gates on clk,
+about 30 fF, so the twelve comparators on p1eb add about 350 fF. In the shortened ff sub-ADC runs
+(phase generator driving twelve comparators and two top-plate switches, no wiring) the 10 to 90%
+rise of p1eb went from 77 to 142 ps. The phase generator bench still loads p1eb with its estimated
+300 fF, and it has not been run with the larger load, nor at ss, where the edge will be slower. The nominal offsets at ss in this bench (4.0 mV outer and 10.5 mV at zero, from 1.7 and
 5.7 mV) grew for the reason given above for the zero threshold. The bench leaves the gates only
 about 7 ns to track after the first strobe, and near 0.6 V the transmission gates have a time
 constant of about 3.3 ns at ss, now on the reference gates as well. In the sub-ADC the gates
