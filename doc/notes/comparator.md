@@ -99,7 +99,7 @@ at the cost of longer runs, and has not been run yet.
 The sub-ADC bench with its real input load showed that the always-on input network was matched
 only while nothing recovered during the decision. At ff the transmission gates let the signal gate
 recover from the stiff input while the reference gate recovered from a ladder tap that sagged under
-the same charge, and the lowest shifted threshold read 9 mV inside (the waveforms are in the
+the same charge, and the lowest shifted threshold read 8.5 mV inside (the waveforms are in the
 Sub-ADC notes, Thresholds compressed at the fast corner). All four gates now sit on 401 fF behind
 4/0.13 um transmission gates that conduct while clk is low and open at the strobe, the NMOS driven
 by clkb and the PMOS by clk. The NMOS gates share clkb with the tail's enable, so they are off

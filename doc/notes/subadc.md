@@ -87,7 +87,8 @@ pulled the outer thresholds inward at ff, 1.26 V, 70 C: plain -288.5, -171.5, -5
 and 288.5 mV, shifted -226, -109, 0, 109, 226 and 359 mV. The lowest shifted threshold sat 24 mV
 inside, against the 25 mV it tolerates. A shortened copy of the new bench, which bisects only that
 threshold at ff with the real input load (ngspice on the bench's circuit, reltol 1e-4,
-2026-12-20), gives -241.5 mV for the same circuit, 9 mV inside.
+2026-12-20), gives -241.5 mV for the same circuit, 8.5 mV inside, and -247.5 mV at tt. With the
+18.1 mV of offsets counted in the threshold budget below, the ff figure would have reached 26.6 mV.
 
 The cause is the recovery of the gates while the comparator decides. At the lowest shifted
 threshold the conducting gates are the signal gate on `inn` and the reference gate on `refn`,
@@ -100,7 +101,7 @@ has only 75 fF and is pulled down by the very charge it supplies. In that run, w
 from 0.726 to 0.579 V. The input itself did not move. The reference side is weaker by 23 to
 55 mV during the decision, so the comparator trips with less input than the references ask for.
 The transmission gates conduct best and the channel charge is largest at ff, which we take to be
-why the error was largest there. We did not repeat the waveform run at tt or ss.
+why the error was largest there. We did not look at the waveforms at tt or ss.
 
 We fixed it in the comparator by turning its input network into a hold network on all four gates.
 Each gate, the two signal gates and now also the two reference gates, sits on 401 fF behind a
