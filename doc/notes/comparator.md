@@ -138,3 +138,10 @@ about 7 ns to track after the first strobe, and near 0.6 V the transmission gate
 constant of about 3.3 ns at ss, now on the reference gates as well. In the sub-ADC the gates
 track through the whole of p1, and the thresholds at ss stay within 1.5 mV of ideal.
 
+The whole-stage bench at tt (`signoff sim signoff/haysplit.toml full --corner tt`, 2026-12-20,
+schematic) gives 0.87 LSB of error with the hold networks and 1.42 mW. The same deck with the
+previous comparator, run by hand on the same day, gives 0.53 LSB. Both are within the 4 LSB of the
+row, but the growth is not explained yet. The slower p1eb edge, which also opens the top-plate
+switches at the sampling instant, is the first suspect. A separate strobe buffer for the
+comparators would take that load off the sampling clock.
+
