@@ -181,14 +181,19 @@ waveforms of a whole CI run. Each row below held for that circuit.
      - At ff the lowest shifted threshold read -226 mV against -250 mV, found in 8 mV steps
        with a fraction of the real input load.
      - major
-     - CAUSE_AND_FIX_C4
+     - At ff the reference gate recovered through a 75 fF ladder tap while the signal gate
+       recovered from the driven input, so the reference side was 23 to 55 mV weaker while
+       the comparator decided. All four gates now sit on 401 fF behind transmission gates
+       that open at the strobe, so a decision draws on four equal floating nodes.
      - ``subadc`` finds every threshold to 1 mV by bisection with the real input load; own
        row ``threshold_budget``.
    * - C5
      - The common-mode loop's start-up was never shown. Every transient bench set the sense
        node with ``.ic``.
      - major
-     - FIX_C5
+     - A power-up run of one half from each rail shows the loop in within 15 conversions at
+       every corner, so the circuit is unchanged. The transient benches start the sense node
+       at 0.43 V, above ``vcmref`` at every corner, so their operating points converge.
      - Own row ``cm_startup`` (``cmstart``): conversions until the output common mode stays
        within 10 mV of VCM, from the sense node at 0 V and at VDD.
 
@@ -227,7 +232,9 @@ checks, CI budget) and read once more against the specification and the project 
      - major
      - The assembly ``mdac`` is listed with its layout, so the half's benches see the whole
        extraction; ``mdac_settling`` takes its bias from the bias cell.
-     - P3_COVER
+     - ``full``, ``settling``, ``cmstart`` and the own rows run on the extracted ``mdac``; the
+       block bench ``mdac_settling`` in ``signoff/mdac.toml`` at every corner. The model's
+       ``gain_agreement`` is not built yet.
    * - P4
      - A split at the nominal cell centre leaves sub-cells empty at ff, so the trim times out.
      - blocking
