@@ -49,14 +49,19 @@ bench: netlists layout
 signoff: netlists layout
 	signoff run $(CONFIG) -j $(JOBS)
 
-# each block's shortest bench at the crossed corners, outside CI; results in doc/corners.md
+# each block's shortest bench at the crossed corners, outside CI; results in doc/corners.md.
+# The sub-ADC bench takes about 18 minutes a run, so it runs only where the passives oppose the
+# transistors, which is what moves the ladder against the comparators.
 CROSSED := sf,fs,ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
-CROSSED_BENCHES := ota_gain loop startup switch dac comparator subadc settling
+CROSSED_BENCHES := ota_gain loop startup switch dac comparator cmstart mdac_settling
 crossed: netlists layout
 	@mkdir -p build/crossed
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) \
-		--out build/crossed/runs >build/crossed/summary.txt 2>&1; \
-		status=$$?; cat build/crossed/summary.txt; exit $$status
+		--out build/crossed/blocks >build/crossed/blocks.txt 2>&1; \
+		status=$$?; cat build/crossed/blocks.txt; \
+		signoff sim corners/crossed.toml subadc --corner ss_bcs,ff_wcs -j $(JOBS) \
+		--out build/crossed/subadc >build/crossed/subadc.txt 2>&1 || status=1; \
+		cat build/crossed/subadc.txt; exit $$status
 
 # datasheet plots from the last whole sign-off run
 plots:
