@@ -25,8 +25,8 @@ First review
      - blocking
      - Gain budgeted at ss 1.14 V and ff 1.26 V at 70 C, output devices
        kept at Vdsat of 0.10 V or less when hot.
-     - ``ota_gain`` at 0 and 70 C at every corner, printing each output
-       device's Vds - Vdsat.
+     - ``ota_gain`` at 0 and 70 C at every corner; ``ota_devices`` (schematic only, since an
+       extraction renumbers the devices) prints each output device's Vds - Vdsat.
    * - R2
      - A plain NMOS next-stage switch is off above 0.5 to 0.75 V, so the
        OTA would see a load that depends on the sign of the residue.
@@ -175,7 +175,8 @@ waveforms of a whole CI run. Each row below held for that circuit.
        carried 20% less current and slewed slower.
      - major
      - Both sinks are 48u/0.5u with 8 fingers and the same junction areas.
-     - ``ota_gain`` prints both sides' output currents; ``settling`` takes the worse of the
+     - ``ota_devices`` prints both sides' output currents (schematic only, since an extraction
+       renumbers the devices); ``settling`` takes the worse of the
        positive and negative steps.
    * - C4
      - At ff the lowest shifted threshold read -226 mV against -250 mV, found in 8 mV steps
