@@ -41,7 +41,8 @@ The two switches at `sr` pass about 0.3 to 0.45 V and are plain NMOS with half-s
 ## Results
 
 The figures of these cells are those of the `ota_gain`, `loop`, `noise`, `startup`, `cm_startup`
-and `settling` rows in the Results table of the haysplit overview, all from the schematic. The
+and `settling` rows in the Results table of the haysplit overview, from the schematic and, once
+the MDAC was drawn, from its extraction. The
 start-up delay is the worse of a 100 us supply ramp and a start from the zero-current state with
 the supply up. From the zero-current state the start-up circuit needs about 70 ns at every
 corner. On the ramp the current follows the supply within 2% from about 1.09 V at ss, 0 C,
@@ -50,3 +51,9 @@ because it rises about 0.4% per 10 mV of supply (see the note on bias start-up).
 The common-mode loop starts from either rail of its sense node. With the sense node at 0 V or at
 VDD after power-up, the output common mode is within 10 mV of VCM after 10 or 15 conversions at
 tt, ss and ff, against 20 allowed (see the note on common mode at start-up).
+
+The two output sinks are identical, and so are the currents of the two sides. `ota_devices`, which
+runs on the schematic alone because an extraction renumbers the devices, reads 130.9 uA in each
+output stage at ss, 0 C and 204.3 uA at ff, 70 C with the outputs at mid swing (`signoff sim
+signoff/haysplit.toml ota_devices --schematic --corner ss,ff`, 2026-12-20). At +-0.6 V the sink on
+the high side keeps 0.10 V (ss, 0 C) and 0.19 V (ff, 70 C) of Vds above Vdsat.
