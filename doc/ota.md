@@ -55,5 +55,6 @@ tt, ss and ff, against 20 allowed (see the note on common mode at start-up).
 The two output sinks are identical, and so are the currents of the two sides. `ota_devices`, which
 runs on the schematic alone because an extraction renumbers the devices, reads 130.9 uA in each
 output stage at ss, 0 C and 204.3 uA at ff, 70 C with the outputs at mid swing (`signoff sim
-signoff/haysplit.toml ota_devices --schematic --corner ss,ff`, 2026-12-20). At +-0.6 V the sink on
-the high side keeps 0.10 V (ss, 0 C) and 0.19 V (ff, 70 C) of Vds above Vdsat.
+signoff/haysplit.toml ota_devices --schematic --corner ss,ff`, 2026-12-20). At +-0.6 V the tightest
+output device keeps 0.10 V of Vds above Vdsat at ss, 0 C (the PMOS driver on the high side) and
+0.13 V at ff, 70 C (the sink on the low side).
