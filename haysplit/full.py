@@ -65,12 +65,18 @@ def gain_errors(inputs, dac_codes, residues, vref):
     return float(gain - 1), float(dac_gain - 1)
 
 
-def measure(waves, settle=40e-9, skip=2):
-    pairs, high = conversions(waves, settle, skip)
+def onchip_reference(waves, pairs):
+    """VREFP - VREFN at the macro, averaged over the conversions taken."""
     window = (waves.time >= pairs[0][0]) & (waves.time <= pairs[-1][1])
     vref = float(np.mean(waves["vref"][window]))
     if not 0.4 < vref < 0.6:
         raise waveform.WaveformError(f"on-chip reference of {vref:.4f} V is no reference")
+    return vref
+
+
+def measure(waves, settle=40e-9, skip=2):
+    pairs, high = conversions(waves, settle, skip)
+    vref = onchip_reference(waves, pairs)
     figures = {"conversions": len(pairs), "vref_onchip_mv": vref * 1e3}
     errors, worst_gains = [], []
     for half in HALVES:

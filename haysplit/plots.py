@@ -15,7 +15,7 @@ def reconstruction(data, path, skip):
 
     waves = waveform.read(data)
     pairs, high = full.conversions(waves, 40e-9, skip)
-    vref = float(np.mean(waves["vref"]))
+    vref = full.onchip_reference(waves, pairs)
     figure, axis = pyplot.subplots(figsize=(6, 3.2), dpi=100)
     for half, marker in zip(full.HALVES, "os"):
         inputs, words, modes = full.half_words(waves, pairs, high, half, vref)
@@ -60,7 +60,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         if options.full:
-            reconstruction(options.full, f"{options.out}/reconstruction.png", 4)
+            reconstruction(options.full, f"{options.out}/reconstruction.png", 3)
         if options.settling:
             residue(options.settling, f"{options.out}/settling.png", 6)
     except (waveform.WaveformError, codes.CodeError) as error:
