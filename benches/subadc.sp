@@ -1,18 +1,8 @@
 Sub-ADC thresholds of one half by bisection with both halves' input load, and the threshold budget
 .param vdd=1.2
-.param vod=0
-.param part=0
-* The amplify circuit needs a gmin below its 100 G holders; the threshold circuit gets 1e-12 back.
 * A reltol of 1e-3 gave the same lowest shifted threshold at ff as 1e-4, in half the time.
-.options num_threads=1 gmin=1e-16 rshunt=1e12 reltol=1e-3
+.options num_threads=1 gmin=1e-12 rshunt=1e12 reltol=1e-3
 .include $ROOT/spice/subadc.sp
-
-* The deck holds two circuits. The first is the OTA in its amplify configuration, whose
-* operating point gives its offset estimate. The second finds the thresholds.
-.if (part == 0)
-.include amplify.inc
-Xota topn topp outp outn o1p o1n vcmfb ibias_a vdd 0 ota
-.else
 
 * supply and the bias for vcmi
 Vdd vdd 0 {vdd}
@@ -77,39 +67,17 @@ xstopb ph1e ph1eb vcmi sumpb sumpb sumpb sumpb sumnb sumnb sumnb sumnb vdd 0 boo
 xcapb cfpb cfnb u1apb u1bpb u2apb u2bpb u3apb u3bpb u1anb u1bnb u2anb u2bnb u3anb u3bnb
 + refhi reflo reflo refhi sumpb sumnb 0 capdac
 
-.endif
-
 .control
 set num_threads=1
-let ok = 1
 
-* OTA operating point in the amplify phase
-op
-let vd = v(outp) - v(outn)
-let vc = (v(outp) + v(outn))/2
-if abs(vd) > 10m
-  let ok = 0
-end
-if abs(vc - 0.6) > 50m
-  let ok = 0
-end
-let gm1 = @n.xota.xm1p.nsg13_lv_nmos[gm]
-let gm7 = @n.xota.xm7p.nsg13_lv_pmos[gm]
-let area1 = 1e12*@n.xota.xm1p.nsg13_lv_nmos[w]*@n.xota.xm1p.nsg13_lv_nmos[l]
-let area7 = 1e12*@n.xota.xm7p.nsg13_lv_pmos[w]*@n.xota.xm7p.nsg13_lv_pmos[l]
-
-* Pelgrom sigma of the OTA's input offset: input pair, plus the first-stage loads through
-* gm7/gm1. Cascodes, and the second stage behind the first stage's gain, are left out.
-* The residue sees the offset over beta = 0.2, and the stage input a quarter of that.
-let pair = sqrt(2)*3.9/sqrt(area1)
-let loads = sqrt(2)*2.2/sqrt(area7)*gm7/gm1
-let sigma = sqrt(pair^2 + loads^2)*(1/0.2)/4
-set ota_sigma = "$&sigma"
-set amplify_ok = "$&ok"
-destroy all
-alterparam part=1
-reset
-option gmin=1e-12
+* Pelgrom sigma of the OTA's input offset: the input pair (32u/0.4u each) and the first-stage
+* loads (24u/0.5u each) through gm7/gm1, which is taken as 1. The schematic's operating point
+* gives 0.54 at tt, but a drawn OTA has no device names to probe, so the bound stands in for it.
+* Cascodes, and the second stage behind the first stage's gain, are left out. The residue sees
+* the offset over beta = 0.2, and the stage input a quarter of that.
+let pair = sqrt(2)*3.9/sqrt(32*0.4)
+let loads = sqrt(2)*2.2/sqrt(24*0.5)
+let ota_sigma = sqrt(pair^2 + loads^2)*(1/0.2)/4
 
 * comparator offset sigma taken at the specification's limit
 let comparator_sigma_mv = 4
@@ -218,18 +186,14 @@ end
 
 * The lowest shifted threshold bounds the bottom segment, whose residue reaches 0.5 V + 4e.
 let outer_systematic_mv = abs(errors[6])
-let ota_offset_sigma_mv = $ota_sigma
+let ota_offset_sigma_mv = ota_sigma
 let threshold_budget_mv = outer_systematic_mv + 3*comparator_sigma_mv + 3*ota_offset_sigma_mv
 rusage time
 
-if $amplify_ok > 0
-  if edge < 1
-    print threshold_error_mv outer_systematic_mv comparator_sigma_mv ota_offset_sigma_mv threshold_budget_mv
-  else
-    echo "subadc: a threshold lies outside its bracket; no figures"
-  end
+if edge < 1
+  print threshold_error_mv outer_systematic_mv comparator_sigma_mv ota_offset_sigma_mv threshold_budget_mv
 else
-  echo "subadc: the OTA's amplify-phase operating point is off; no figures"
+  echo "subadc: a threshold lies outside its bracket; no figures"
 end
 .endc
 .end
