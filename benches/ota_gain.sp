@@ -8,7 +8,7 @@ Xota topn topp outp outn o1p o1n vcmfb ibias_a vdd 0 ota
 
 * At ss, 0 C the operating point can otherwise land with the first stage collapsed and the
 * outputs railed high, a state that the switched CMFB leaves within a few cycles in transient
-.nodeset v(outp)={vop} v(outn)={von} v(o1p)=0.62 v(o1n)=0.62 v(vcmfb)=0.6 v(sense)=0.42
+.nodeset v(outp)={vop} v(outn)={von} v(o1p)=0.62 v(o1n)=0.62 v(vcmfb)=0.6 v(sense)=0.42 v(xota.tail)=0.2
 
 .control
 set num_threads=1

@@ -14,3 +14,21 @@ any output lands more than 10 mV from its target. With that, every point at tt, 
 While chasing this we suspected that the decks' own `.param vdd=1.2` overrode the corner's supply.
 It does not: signoff writes the corner's supply again after the deck, and the last definition
 holds. A copy of a run deck cut before that last line does run at 1.2 V, which is what misled us.
+
+## On the extracted OTA
+
+With the drawn OTA in place the CI run of 2026-12-20 voided `ota_gain` at ss, 0 C. The run printed
+69.5 dB with every output within 1.2 mV of its target, but one operating point failed gmin and
+source stepping and ngspice's transient fallback reported errors, and signoff voids a run on any
+ngspice error. Three changes to the sweep were tried on the same extraction, each at all six
+corner and temperature points (`signoff sim signoff/haysplit.toml ota_gain --corner tt,ss,ff`):
+
+| try | change | result |
+|---|---|---|
+| 1 | no seed on the OTA's tail | ss, 0 C still stopped, and ff, 70 C landed railed (305 mV of common mode) |
+| 2 | each point started from the last one's solution, out from mid swing | ss, 0 C stopped at mid swing |
+| 3 | as 2, with the tail seeded again | ff, 0 C landed railed (600 mV from target) |
+
+The bench is back as it ran in CI, and the row is on the open list. A sweep that falls back to a
+fresh operating point only where the continued one misses its target would combine what worked
+in each try; it has not been written.
