@@ -98,9 +98,9 @@ and the sub-ADC, bias and phase generator are not drawn.
 
 | cell | bounding box (um) |
 |---|---|
-| mdac | 288 x 337 |
+| mdac | 288 x 346 |
 | capdac | 72 x 80 |
 | ota | 172 x 37 |
 | mdacswitch | 137 x 53 |
 | bootstrap | 75 x 22 |
-| cmfb | 72 x 29 |
+| cmfb | 72 x 38 |

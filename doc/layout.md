@@ -43,18 +43,24 @@ The array's bottom-plate wires leave it at the bottom and turn left in a stairca
 
 ## Results
 
-DRC, LVS and extraction come from `signoff run signoff/mdac.toml -j 2` on 2026-12-20, on the layout committed with this section. Every cell has zero errors in the kit's KLayout deck and its Magic extraction matches its schematic in netgen, `mdac` against `spice/mdac.sp` with the leaves' netlists below it. The planted fault `tests/faults/mdac_c1_on_cf.patch`, which lands one C1 unit on Cf's wire, fails LVS in the same run. The run ends OPEN because the row `settling` has no testbench `mdac_settling` yet.
+DRC, LVS and extraction come from the CI run of 2026-12-20 (`signoff run signoff/mdac.toml` in a
+clean clone), on the layout committed with this section. Every cell has zero errors in the kit's
+KLayout deck and its Magic extraction matches its schematic in netgen, `mdac` against
+`spice/mdac.sp` with the leaves' netlists below it. The planted fault
+`tests/faults/mdac_c1_on_cf.patch`, which lands one C1 unit on Cf's wire, fails LVS in the same
+run, and the row `settling` is met at every corner on the extracted assembly through
+`mdac_settling` (0.148 mV at worst, ss, 0 C). That configuration ended SIGNOFF PASS.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
 | capdac | 5779 | 205.2 |
 | bootstrap | 1646 | 167.0 |
 | mdacswitch | 7307 | 1008.2 |
-| cmfb | 2119 | 162.4 |
+| cmfb | 2727 | 169.0 |
 | ota | 6420 | 654.6 |
-| mdac | 97180 | 4196.7 |
+| mdac | 99613 | 4211.6 |
 
-Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` from the same run, the summing nodes carry 84.1 fF (sump) and 98.9 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp` and less than 0.01 fF to `resn`. The n-side node is larger because its track climbs past the array to the OTA. Each unit of the array has about 0.7 fF from its bottom plate to its own top-plate stripe, quarter units included.
+Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` of the layout before the CMFB's diode and cascode went to single fingers (`signoff run signoff/mdac.toml -j 2`, 2026-12-20), the summing nodes carry 84.1 fF (sump) and 98.9 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp` and less than 0.01 fF to `resn`. The n-side node is larger because its track climbs past the array to the OTA. Each unit of the array has about 0.7 fF from its bottom plate to its own top-plate stripe, quarter units included.
 
 With the layout keys in `signoff/haysplit.toml`, a testbench that holds a half simulates the whole extracted `mdac`, and the amplify-phase testbenches simulate the extracted leaves (the run folder's `cells.spice` says "extracted by Magic" for each).
 
