@@ -26,8 +26,14 @@ empty HOME, which runs `signoff run` on `signoff/haysplit.toml` and `signoff/mda
 the row says otherwise. In that run the MDAC of each half (`ota`, `cmfb`, `capdac`, `bootstrap`,
 `mdacswitch` and the assembly `mdac`) is simulated from its extracted layout, with capacitance
 only, and the sub-ADC, bias and phase generator from their schematics. The schematic column gives
-the same row from `signoff sim ... --schematic` runs of 2026-12-20 on the same commit, where
+the same row from `signoff sim ... --schematic` runs of 2026-12-20 on the same circuits, where
 every cell is the schematic. Rows at 0 and 70 C give the worse of the two at each corner.
+
+That CI run ended SIGNOFF PASS for `signoff/mdac.toml` and SIGNOFF FAIL for
+`signoff/haysplit.toml`, on two counts. The sub-ADC bench read the OTA's operating point through
+device names that a drawn OTA does not have, so its three runs gave no value. The bench now bounds
+that term without them, and its figures below come from the mended bench. The gain run at ss,
+0 C was voided for an ngspice error at one operating point, and that row is on the open list.
 
 | row | limit | tt | ss | ff | schematic tt / ss / ff | status |
 |---|---|---|---|---|---|---|
