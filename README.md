@@ -42,17 +42,17 @@ that term without them, and its figures below come from the mended bench. The ga
 | power while converting | at most 2.8 mW | 1.46 | (1.13) | (1.97) | 1.41 / (1.09) / (1.92) | met |
 | ota_gain: lowest open-loop gain over +-0.6 V, 0 and 70 C | at least 60 dB | 65.9 | 64.0 (70 C); 0 C voided, see below | 63.1 | 66.1 / 64.0 (70 C) / 63.6 | open |
 | phase_margin: amplify loop with its real load | at least 60 deg | 75.3 | 80.5 | 78.7 | 79.4 / 83.8 / 82.5 | met |
-| settling: residue error 40 ns into p2, 0 and 70 C | at most 0.5 mV | 0.034 | 0.140 | 0.079 | 0.014 / 0.023 / 0.010 (0 C) | met |
+| settling: residue error 40 ns into p2, 0 and 70 C | at most 0.5 mV | 0.034 | 0.140 | 0.079 | 0.014 / 0.023 / 0.010 | met |
 | settling_mismatch: the same on 5 mismatch samples at tt | at most 0.5 mV | 0.038 | | | | met |
-| cmfb_settling: output common mode 40 ns into p2, 0 and 70 C | at most 10 mV | 6.9 | 7.7 | 5.3 | 4.6 / 6.3 / 2.2 (0 C) | met |
+| cmfb_settling: output common mode 40 ns into p2, 0 and 70 C | at most 10 mV | 6.9 | 7.7 | 5.3 | 4.6 / 6.3 / 5.1 | met |
 | noise: both halves, input-referred, 70 C | at most 200 uVrms | 146.1 | 158.6 | 150.4 | 141.6 / 153.9 / 145.8 | met |
 | comparator_offset: sigma of 40 samples, outer shifted threshold | at most 4 mV | 2.31 | | | (comparator is schematic) | met |
 | comparator_offset_zero (own row): the same at the zero threshold | at most 4 mV | 1.63 | | | | met |
 | startup: bias within 2% after 95% of a 100 us ramp, or from zero current, 0 and 70 C | at most 5 us | 0.07 | 0.34 | 0.07 | 0.07 / 0.33 / 0.07 | met |
 | interstage_gain (own row): each half's residue gain in each mode | at most 1% | 0.39 | 0.28 | 0.55 | 0.13 / 0.03 / 0.06 | met |
-| cm_startup (own row): conversions until the common mode stays within 10 mV, from either rail | at most 20 | 15 | 15 | 15 | 15 / 15 / 15 * | met |
-| subadc_thresholds (own row): worst threshold error, both modes, to 1 mV | at most 25 mV | SUB_TT | SUB_SS | SUB_FF | 0.5 / 1.5 / 0.5 ** | met |
-| threshold_budget (own row): outer systematic error + 3 sigma comparator + 3 sigma OTA | at most 25 mV | BUD_TT | BUD_SS | BUD_FF | 18.6 / 18.6 / 18.6 ** | met |
+| cm_startup (own row): conversions until the common mode stays within 10 mV, from either rail | at most 20 | 15 | 15 | 15 | 15 / 15 / 15 | met |
+| subadc_thresholds (own row): worst threshold error, both modes, to 1 mV | at most 25 mV | 0.5 | 1.5 | 0.5 | 0.5 / 1.5 / 0.5 ** | met |
+| threshold_budget (own row): outer systematic error + 3 sigma comparator + 3 sigma OTA | at most 25 mV | 19.2 | 19.2 | 19.2 | 18.6 / 18.6 / 18.6 ** | met |
 | switch_ron (own row): bootstrapped switch, 0.3 to 0.9 V, ss 0 C | at most 200 ohm | | 199.6 | | | met |
 | mdac settling (`signoff/mdac.toml`): drawn MDAC alone, 0 and 70 C | at most 0.5 mV | 0.031 | 0.148 | 0.054 | | met |
 | mdac DRC, LVS (`signoff/mdac.toml`): six drawn cells | zero errors, match | pass | | | | met |
@@ -65,8 +65,8 @@ names, which a drawn OTA does not have, and their figures come from the mended b
 (`signoff sim signoff/haysplit.toml subadc --corner tt,ss,ff`, 2026-12-20, with the drawn MDAC's
 sampling network on the input). The OTA gain run at ss, 0 C printed 69.5 dB, but ngspice reported
 errors at one of its operating points, so signoff voided it (open list, and the note on the gain
-bench's operating point). One star marks the common-mode start runs of the start-up notes and two
-the schematic sub-ADC runs of the sub-ADC notes, both of 2026-12-20. The schematic columns come
+bench's operating point). Two stars mark the schematic sub-ADC runs of the sub-ADC notes, of 2026-12-20, which took the
+OTA's part of the budget from the schematic's operating point. The schematic columns come
 from `signoff sim signoff/haysplit.toml full settling ota_gain loop noise startup cmstart
 --schematic --corner tt,ss,ff --samples 0` of 2026-12-20 on the same circuits; its gain run at ss,
 0 C landed on the railed operating point and gave no figure either.
