@@ -21,7 +21,22 @@ corner, so for those benches the corner's own temperature only matters through t
 From `make crossed` of 2026-12-20 (`signoff sim corners/crossed.toml ... --samples 0`), extracted
 MDAC, schematic sub-ADC, bias and phase generator. A figure in bold misses its limit.
 
-CROSSED_TABLE
+| figure | limit | sf | fs | ss_hot | ff_cold_low | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|
+| OTA gain, lowest of 0 and 70 C (dB) | at least 60 | **no figure** | 67 | 64 | 63.1 | 63.1 | 62.1 | 63.4 |
+| phase margin (deg) | at least 60 | 75.8 | 70.7 | **55.6** | 74.2 | 76 | 77.9 | 81.1 |
+| bias start-up, worse of 0 and 70 C (us) | at most 5 | 0.0706 | 0.0707 | 0.345 | 0.0661 | 0.0661 | 0.582 | 0.0756 |
+| bootstrapped switch Ron, 0.3 to 0.9 V (ohm) | at most 200 | 160 | 139 | 200 | 159 | 162 | **237** | 116 |
+| DAC error 3 ns into p2 (uV) |  | 0 | 0.5 | 11.5 | 0 | 0 | 7.2 | 0 |
+| comparator offset at the outer threshold, nominal (mV) |  | 0.918 | 2.52 | 4.79 | 0.332 | 0.527 | 3.22 | 0.488 |
+| common-mode start (conversions) | at most 20 | 15 | 15 | 15 | 15 | 14 | 15 | 15 |
+| drawn MDAC settling, at the corner's temperature (mV) | at most 0.5 | 0.0195 | 0.0266 | 0.13 | 0.0798 | 0.0694 | 0.0841 | 0.0428 |
+| drawn MDAC common mode 40 ns into p2, same run (mV) | at most 10 | 2.51 | 4.68 | 8.9 | 2.66 | 7.35 | 5.95 | 8.92 |
+
+The gain run at ss_hot, 0 C printed 69.5 dB but reported ngspice errors at one operating point,
+as in CI at ss, 0 C. The comparator's figure is its offset without mismatch at the outer
+threshold, which has no limit of its own. Its 3 to 5 mV at the slow corners come from the
+comparator bench's short tracking time, and the sub-ADC's thresholds at ss stay within 1.5 mV.
 
 ## What failed
 
@@ -40,4 +55,8 @@ smallest value, which we take to be the cause, but we did not check it.
 The gain bench at sf, 70 C landed on the railed operating point that the open list describes for
 ss, 0 C on the extraction, so it gave no figure.
 
-NOT_RUN
+## Not run
+
+The sub-ADC bench takes about 19 minutes a run, so `make crossed` runs it at ss_bcs and ff_wcs only,
+where the passives oppose the transistors. Those two runs had not finished when this page was
+written, so the ladder and reference multiplexers have no crossed-corner figure yet.
