@@ -76,12 +76,12 @@ both mode pairings and the mode pins changed in mid-p2, and fits each half's unr
 each mode for its interstage gain (notes, Interstage gain from the whole-stage run). The plots in
 `doc/` are drawn by `make plots` from the CI run: `reconstruction.png`, each half's word less its
 best-fit line at tt, and `settling.png`, the residue after the largest steps at tt, 0 C. The drawn
-MDAC is in `doc/mdac_layout.png`, described in `doc/layout.md`.
+MDAC is in `doc/mdac_layout.png`, described in the page Drawn MDAC.
 
 ![drawn MDAC](doc/mdac_layout.png)
 
 Crossed corners (sf, fs, slow and hot, fast and cold at 1.14 V, passives opposite the transistors)
-run outside CI with `make crossed`. Their results, failures too, are in `doc/corners.md`.
+run outside CI with `make crossed`. Their results, failures too, are in the page Crossed corners.
 
 ### Bench minutes
 

@@ -35,8 +35,9 @@ MDAC, schematic sub-ADC, bias and phase generator. A figure in bold misses its l
 
 The gain run at ss_hot, 0 C printed 69.5 dB but reported ngspice errors at one operating point,
 as in CI at ss, 0 C. The comparator's figure is its offset without mismatch at the outer
-threshold, which has no limit of its own. Its 3 to 5 mV at the slow corners come from the
-comparator bench's short tracking time, and the sub-ADC's thresholds at ss stay within 1.5 mV.
+threshold, which has no limit of its own. We put its 3 to 5 mV at the slow corners down to the
+comparator bench's short tracking time, without checking it; the sub-ADC's thresholds at ss stay
+within 1.5 mV.
 
 ## What failed
 
