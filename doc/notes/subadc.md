@@ -165,3 +165,10 @@ The OTA's part is nearly the same at every corner because its input pair (32/0.4
 the pair) dominates and the loads add only gm7/gm1 = 0.54 times their 0.90 mV at tt. Three sigma
 of OTA offset is then about 6 mV at the stage input, which leaves the systematic error about 7 mV
 of the 25 mV.
+
+Those figures read the operating point through the OTA's device names. Once the MDAC was drawn,
+the extracted OTA had none, and the bench stopped in CI. It now takes gm7/gm1 as 1, above the 0.54
+that the schematic gave, with the same device areas, so the OTA's part is 2.23 mV at the stage
+input and the budget 19.2 mV at tt, ss and ff (`signoff sim signoff/haysplit.toml subadc --corner
+tt,ss,ff`, 2026-12-20, with the drawn MDAC's sampling network on the input). The thresholds
+did not move: 0.5, 1.5 and 0.5 mV of worst error, 0.5 mV at the lowest shifted threshold.
