@@ -49,7 +49,7 @@ bench: netlists layout
 signoff: netlists layout
 	signoff run $(CONFIG) -j $(JOBS)
 
-# each block's shortest bench at the crossed corners, outside CI; results in doc/corners.md.
+# each block's shortest bench at the crossed corners, outside CI; results in the page Crossed corners.
 # The sub-ADC bench takes about 18 minutes a run, so it runs only where the passives oppose the
 # transistors, which is what moves the ladder against the comparators.
 CROSSED := sf,fs,ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
