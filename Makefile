@@ -50,8 +50,8 @@ signoff: netlists layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # each block's shortest bench at the crossed corners, outside CI; results in the page Crossed corners.
-# The sub-ADC bench takes about 18 minutes a run, so it runs only where the passives oppose the
-# transistors, which is what moves the ladder against the comparators.
+# The sub-ADC bench takes four runs of about 4 minutes a corner, so it runs only where the passives
+# oppose the transistors, which is what moves the ladder against the comparators.
 CROSSED := sf,fs,ss_hot,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
 CROSSED_BENCHES := ota_gain loop startup switch dac comparator cmstart mdac_settling
 crossed: netlists layout

@@ -143,8 +143,8 @@ xclp2 clp 0 cap_cmim w=4.4u l=4.4u
 xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 
 * 10 Gohm on every node gives the switched-capacitor nodes a DC path for the operating point,
-* and the CMFB sense node starts near its settled level
-.options rshunt=1e10 reltol=1e-4
+* and the CMFB sense node starts near its settled level; the KLU solver as in the half's benches
+.options rshunt=1e10 reltol=1e-4 klu
 .ic v(xmdac.sense)=0.39
 
 .control

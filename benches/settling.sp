@@ -12,7 +12,7 @@ Rrefn vrefn_src vrefn 10
 Rcm vcm_src vcm 10
 
 * six 10 MHz cycles for the common-mode loop to settle, then four conversions whose
-* amplify phases last 150 ns, so the residue 120 ns into p2 stands for the settled value
+* amplify phases last 130 ns, so the residue 120 ns into p2 stands for the settled value
 Vclk clk_src 0 pwl(0 {vdd}
 + 50n {vdd} 50.2n 0
 + 100n 0 100.2n {vdd}
@@ -27,22 +27,22 @@ Vclk clk_src 0 pwl(0 {vdd}
 + 550n {vdd} 550.2n 0
 + 600n 0 600.2n {vdd}
 + 650n {vdd} 650.2n 0
-+ 800n 0 800.2n {vdd}
-+ 850n {vdd} 850.2n 0
-+ 1000n 0 1000.2n {vdd}
-+ 1050n {vdd} 1050.2n 0
-+ 1200n 0 1200.2n {vdd}
-+ 1250n {vdd} 1250.2n 0
-+ 1400n 0 1400.2n {vdd}
++ 780n 0 780.2n {vdd}
++ 830n {vdd} 830.2n 0
++ 960n 0 960.2n {vdd}
++ 1010n {vdd} 1010.2n 0
++ 1140n 0 1140.2n {vdd}
++ 1190n {vdd} 1190.2n 0
++ 1320n 0 1320.2n {vdd}
 + )
 Rclk clk_src clk 50
 
 * residues of +0.5 V and -0.5 V in the plain mode, then +0.5 V and -0.5 V in the shifted mode
-Vinp vinp_src 0 pwl(0 0.6 575n 0.6 575.2n 0.85 775n 0.85 775.2n 0.35 975n 0.35 975.2n 0.474750 1175n 0.474750 1175.2n 0.35)
-Vinn vinn_src 0 pwl(0 0.6 575n 0.6 575.2n 0.35 775n 0.35 775.2n 0.85 975n 0.85 975.2n 0.725250 1175n 0.725250 1175.2n 0.85)
+Vinp vinp_src 0 pwl(0 0.6 575n 0.6 575.2n 0.85 774n 0.85 774.2n 0.35 954n 0.35 954.2n 0.474750 1134n 0.474750 1134.2n 0.35)
+Vinn vinn_src 0 pwl(0 0.6 575n 0.6 575.2n 0.35 774n 0.35 774.2n 0.85 954n 0.85 954.2n 0.725250 1134n 0.725250 1134.2n 0.85)
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
-Vmode mode_src 0 pwl(0 0 975n 0 975.2n {vdd})
+Vmode mode_src 0 pwl(0 0 954n 0 954.2n {vdd})
 Rmode mode_src mode 50
 
 xphase clk p1 p1b p1e p1eb p2 p2b vdd 0 phasegen
@@ -62,13 +62,14 @@ xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 * 10 Gohm on every node gives the switched-capacitor nodes a DC path for the operating point.
 * The CMFB sense node has none, so it is set at 0.43 V, just above vcmref at every corner: the
 * outputs then start low and Newton's method converges, where 0.39 V left ss, 0 C to ngspice's
-* transient fallback. The six warm-up cycles bring the common mode in.
-.options rshunt=1e10 reltol=1e-4
+* transient fallback. The six warm-up cycles bring the common mode in. The KLU solver was about
+* 1.3 times faster than the default one at tt, with the same figures to 1 uV.
+.options rshunt=1e10 reltol=1e-4 klu
 .ic v(xhalf.xmdac.sense)=0.43
 
 .control
 set num_threads=1
-tran 1n 1410n
+tran 1n 1330n
 
 * OTA differentials at the end of each sampling phase before a long amplify phase
 let outdiff = v(resp)-v(resn)
@@ -76,7 +77,7 @@ let firstdiff = v(xhalf.xmdac.o1p)-v(xhalf.xmdac.o1n)
 let out_p1 = vector(4)
 let stage1_p1 = vector(4)
 let index = 0
-foreach when 647n 847n 1047n 1247n
+foreach when 647n 827n 1007n 1187n
   meas tran out_end find outdiff at=$when
   meas tran first_end find firstdiff at=$when
   let out_p1[index] = abs(out_end)

@@ -1,7 +1,12 @@
-Sub-ADC thresholds of one half by bisection with both halves' input load, and the threshold budget
+Sub-ADC thresholds of one half, three of one mode, by bisection with both halves' input load
 .param vdd=1.2
-* A reltol of 1e-3 gave the same lowest shifted threshold at ff as 1e-4, in half the time.
-.options num_threads=1 gmin=1e-12 rshunt=1e12 reltol=1e-3
+* mode 0 finds plain thresholds, mode 1 shifted ones; group 0 the lower three, group 1 the
+* upper three. The rows run every combination, so each run stays short.
+.param mode=0
+.param group=0
+* A reltol of 1e-3 gave the same lowest shifted threshold at ff as 1e-4, in half the time. The
+* KLU solver, as in the other transient benches, gave the same thresholds.
+.options num_threads=1 gmin=1e-12 rshunt=1e12 reltol=1e-3 klu
 .include $ROOT/spice/subadc.sp
 
 * supply and the bias for vcmi
@@ -21,15 +26,18 @@ Vclk clk_src 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 Rclk clk_src clk 50
 xphase clk ph1 ph1b ph1e ph1eb ph2 ph2b vdd 0 phasegen
 
-* The control script moves the input and the modes in amplify phases by altering these pulses.
+* The control script moves the input in amplify phases by altering these pulses.
 Vsigp inp_src 0 pulse(0.6 0.6 1 200p 200p 1 2)
 Vsign inn_src 0 pulse(0.6 0.6 1 200p 200p 1 2)
 Rsigp inp_src inp 50
 Rsign inn_src inn 50
-Vmoda moda_src 0 pulse(0 0 1 200p 200p 1 2)
-Vmodab modab_src 0 pulse({vdd} {vdd} 1 200p 200p 1 2)
-Vmodb modb_src 0 pulse({vdd} {vdd} 1 200p 200p 1 2)
-Vmodbb modbb_src 0 pulse(0 0 1 200p 200p 1 2)
+* the half under test in the mode set by the parameter, the other half in the opposite one
+Vmoda moda_src 0 {mode*vdd}
+Vmodab modab_src 0 {(1 - mode)*vdd}
+Vmodb modb_src 0 {(1 - mode)*vdd}
+Vmodbb modbb_src 0 {mode*vdd}
+Vmodesel modesel 0 {mode}
+Vgroupsel groupsel 0 {group}
 Rmoda moda_src moda 50
 Rmodab modab_src modab 50
 Rmodb modb_src modb 50
@@ -83,17 +91,27 @@ let ota_sigma = sqrt(pair^2 + loads^2)*(1/0.2)/4
 let comparator_sigma_mv = 4
 
 * Bisection timing: strobe n (p1eb rising) at first + n periods, decision read 8 ns later,
-* input moved 2 ns after that, in p2, to settle through the rest of the conversion.
+* input moved 2 ns after that, in p2, to settle through the rest of the conversion. Each
+* threshold starts from a 32 mV bracket around its ideal value and takes five decisions,
+* so it ends known to 1 mV; the three thresholds of the run take turns, so the input jumps
+* by 125 to 250 mV from one conversion to the next.
+let mode = @vmodesel[dc]
+let group = @vgroupsel[dc]
 let first = 50.6n
 let period = 100n
 let warmup = 1
-let steps = 6
-let span = 64m
-let ideal = vector(12)
+let steps = 5
+let span = 32m
+let number = vector(3) + 1 + 3*group
+let ideal = vector(3)
 let k = 0
-repeat 6
-  let ideal[k] = (2*k - 5)*62.5m
-  let ideal[k + 6] = (2*k - 4)*62.5m
+repeat 3
+  let c = number[k] - 1
+  if mode > 0.5
+    let ideal[k] = (2*c - 4)*62.5m
+  else
+    let ideal[k] = (2*c - 5)*62.5m
+  end
   let k = k + 1
 end
 let x = ideal[0]
@@ -103,7 +121,7 @@ alter @vsigp[pulse] = [ $&sidep $&sidep 1 200p 200p 1 2 ]
 alter @vsign[pulse] = [ $&siden $&siden 1 200p 200p 1 2 ]
 
 save v(da1) v(da2) v(da3) v(da4) v(da5) v(da6) v(ph1eb) v(vdd)
-let conversions = warmup + 12*steps
+let conversions = warmup + 3*steps
 let tend = first + (conversions - 1)*period + 8n
 let tread = first + 8n
 stop when time = $&tread
@@ -118,82 +136,90 @@ repeat $&warmup - 1
   let n = n + 1
 end
 
-let m = 0
-repeat 2
-  if m = 1
+repeat $&steps
+  let k = 0
+  repeat 3
+    let x = (lo[k] + hi[k])/2
+    let oldp = sidep
+    let oldn = siden
+    let sidep = 0.6 + x/2
+    let siden = 0.6 - x/2
     let t = tread + 2n
-    let high = v(vdd)[0]
-    alter @vmoda[pulse] = [ 0 $&high $&t 200p 200p 1 2 ]
-    alter @vmodab[pulse] = [ $&high 0 $&t 200p 200p 1 2 ]
-    alter @vmodb[pulse] = [ $&high 0 $&t 200p 200p 1 2 ]
-    alter @vmodbb[pulse] = [ 0 $&high $&t 200p 200p 1 2 ]
-  end
-  repeat $&steps
-    let k = 0
-    repeat 6
-      let j = 6*m + k
-      let x = (lo[j] + hi[j])/2
-      let oldp = sidep
-      let oldn = siden
-      let sidep = 0.6 + x/2
-      let siden = 0.6 - x/2
-      let t = tread + 2n
-      alter @vsigp[pulse] = [ $&oldp $&sidep $&t 200p 200p 1 2 ]
-      alter @vsign[pulse] = [ $&oldn $&siden $&t 200p 200p 1 2 ]
-      let tread = first + n*period + 8n
-      stop when time = $&tread
-      resume
-      let n = n + 1
-      let number = k + 1
-      let dv = v(da$&number)
-      let half = 0.5*v(vdd)[0]
-      if dv[length(dv) - 1] > half
-        let hi[j] = x
-      else
-        let lo[j] = x
-      end
-      let k = k + 1
+    alter @vsigp[pulse] = [ $&oldp $&sidep $&t 200p 200p 1 2 ]
+    alter @vsign[pulse] = [ $&oldn $&siden $&t 200p 200p 1 2 ]
+    let tread = first + n*period + 8n
+    stop when time = $&tread
+    resume
+    let n = n + 1
+    let c = number[k]
+    let dv = v(da$&c)
+    let half = 0.5*v(vdd)[0]
+    if dv[length(dv) - 1] > half
+      let hi[k] = x
+    else
+      let lo[k] = x
     end
+    let k = k + 1
   end
-  let m = m + 1
 end
 
 * a threshold on either end of its bracket was not found
 let edge = 0
-let j = 0
-repeat 12
-  if lo[j] < ideal[j] - span/2 + 1u
+let k = 0
+repeat 3
+  if lo[k] < ideal[k] - span/2 + 1u
     let edge = 1
   end
-  if hi[j] > ideal[j] + span/2 - 1u
+  if hi[k] > ideal[k] + span/2 - 1u
     let edge = 1
   end
-  let j = j + 1
+  let k = k + 1
 end
 
 let found = 1000*(lo + hi)/2
 let errors = found - 1000*ideal
-let j = 0
+if mode > 0.5
+  set labels = ( shifted_1 shifted_2 shifted_3 shifted_4 shifted_5 shifted_6 )
+else
+  set labels = ( plain_1 plain_2 plain_3 plain_4 plain_5 plain_6 )
+end
 let threshold_error_mv = 0
-foreach label plain_1 plain_2 plain_3 plain_4 plain_5 plain_6 shifted_1 shifted_2 shifted_3 shifted_4 shifted_5 shifted_6
-  let value = found[j]
-  echo "{$label}_mv = $&value"
-  if abs(errors[j]) > threshold_error_mv
-    let threshold_error_mv = abs(errors[j])
+let k = 0
+foreach label $labels
+  let c = k - 3*group
+  if c >= 0
+    if c < 3
+      let value = found[c]
+      echo "{$label}_mv = $&value"
+      if abs(errors[c]) > threshold_error_mv
+        let threshold_error_mv = abs(errors[c])
+      end
+    end
   end
-  let j = j + 1
+  let k = k + 1
 end
 
-* The lowest shifted threshold bounds the bottom segment, whose residue reaches 0.5 V + 4e.
-let outer_systematic_mv = abs(errors[6])
+* The lowest shifted threshold bounds the bottom segment, whose residue reaches 0.5 V + 4e,
+* so it tolerates 25 mV: the budget is printed by the run that finds it.
+let outer_systematic_mv = abs(errors[0])
 let ota_offset_sigma_mv = ota_sigma
 let threshold_budget_mv = outer_systematic_mv + 3*comparator_sigma_mv + 3*ota_offset_sigma_mv
 rusage time
 
-if edge < 1
-  print threshold_error_mv outer_systematic_mv comparator_sigma_mv ota_offset_sigma_mv threshold_budget_mv
-else
+if edge > 0
   echo "subadc: a threshold lies outside its bracket; no figures"
+else
+  let budget_run = 0
+  if mode > 0.5
+    if group < 0.5
+      let budget_run = 1
+    end
+  end
+  if budget_run > 0
+    print threshold_error_mv outer_systematic_mv comparator_sigma_mv ota_offset_sigma_mv threshold_budget_mv
+  else
+    print threshold_error_mv
+  end
 end
 .endc
 .end

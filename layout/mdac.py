@@ -412,7 +412,10 @@ def draw_capdac():
     return cell
 
 
-# bootstrapped switch
+# bootstrapped switch: the boost capacitor's side in um, as in the schematic
+BOOST_SIDE = 18.0
+
+
 def draw_bootstrap():
     cell = layout.create_cell("bootstrap")
     nmos = Row(cell)
@@ -472,13 +475,14 @@ def draw_bootstrap():
     channel.join(pmos.pads, "m5")
 
     # boost capacitor past the rows, joined to its two tracks
-    cap = pcell("cmim", w="13.5u", l="13.5u")
+    side = BOOST_SIDE
+    cap = pcell("cmim", w="%gu" % side, l="%gu" % side)
     cap_x = row_right + 1.0
     cap_y = channel.y["bottom"] - 2.0
     place(cell, cap, cap_x, cap_y)
     via(cell, cap_x + 6, channel.y["bottom"], "m4", "m5")
     channel.use("bottom", cap_x + 6)
-    island_x = cap_x + 13.5 + 0.6 + 0.21 + 0.82
+    island_x = cap_x + side + 0.6 + 0.21 + 0.82
     boost_y = channel.y["boost"]
     box(cell, "tm1", cap_x + 10, boost_y - 0.82, island_x + 0.82, boost_y + 0.82)
     via(cell, island_x, channel.y["boost"], "m4", "tm1")
@@ -768,10 +772,10 @@ def draw_ota():
         x = wells[-1].right + 0.6
     well(cell, wells)
     x += 1.0
-    x = upper.add(Resistor(1.0, 4.73, 2), x, y, dict(a="o1n", b="zn"), flip=True, mirror=True).right + 0.6
+    x = upper.add(Resistor(1.0, 8.7, 2), x, y, dict(a="o1n", b="zn"), flip=True, mirror=True).right + 0.6
     upper.add(Resistor(0.5, 30.5, 4), x, y, dict(a="yc", b="tail"), flip=True)
     x = wells[0].left - 1.0
-    for resistor, nets in ((Resistor(1.0, 4.73, 2), dict(a="o1p", b="zp")),
+    for resistor, nets in ((Resistor(1.0, 8.7, 2), dict(a="o1p", b="zp")),
                            (Resistor(0.5, 51.65, 8), dict(a="vdd", b="xa"))):
         x -= resistor.extent.width()
         upper.add(resistor, x, y, nets, flip=True)

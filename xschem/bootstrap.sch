@@ -19,10 +19,10 @@ C {iopin.sym} -300 0 0 0 {name=p11 lab=out7}
 C {iopin.sym} -300 20 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -300 40 0 0 {name=p13 lab=vss}
 T {boost capacitor, precharged to vdd while off} 0 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=CB model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=CB model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -180 0 0 {name=l1 lab=boost}
 C {lab_pin.sym} 0 -120 0 0 {name=l2 lab=bottom}
-T {276 fF: about six times the gate node, so the gate rises by 0.9 vdd} 30 -170 0 0 0.25 0.25 {}
+T {490 fF: the drawn gate node takes about a sixth of 276 fF, and 490 fF keeps Ron under 200 ohm at ss, 0 C with bcs capacitors} 30 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MPRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 -80 0 0 {name=l3 lab=boost}
 C {lab_pin.sym} 20 -20 0 0 {name=l4 lab=vdd}

@@ -147,10 +147,10 @@ T {Cc 0.35 pF: loop crossover about 59 MHz at ss, 0 C} 1740 1040 0 0 0.22 0.22 {
 C {sg13g2_pr/cap_cmim.sym} 2100 1080 0 0 {name=CCN model=cap_cmim w=15.28e-6 l=15.28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1050 0 0 {name=l87 lab=zn}
 C {lab_pin.sym} 2100 1110 0 0 {name=l88 lab=outn}
-C {sg13g2_pr/rppd.sym} 0 1340 0 0 {name=RZP w=1e-6 l=4.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1340 0 0 {name=RZP w=1e-6 l=8.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1310 0 0 {name=l89 lab=o1p}
 C {lab_pin.sym} 0 1370 0 0 {name=l90 lab=zp}
-T {1.3 kohm nulling resistor: zero above the crossover} 60 1300 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 420 1340 0 0 {name=RZN w=1e-6 l=4.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.4 kohm nulling resistor: its zero adds phase at the slow, hot corner} 60 1300 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 420 1340 0 0 {name=RZN w=1e-6 l=8.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1310 0 0 {name=l91 lab=o1n}
 C {lab_pin.sym} 420 1370 0 0 {name=l92 lab=zn}

@@ -2,7 +2,7 @@
 
 ## Amplifier
 
-`ota` is a two-stage Miller amplifier. The first stage is a telescopic cascode with an NMOS input pair (32u/0.4u, gm1 about 1 mS at 55 uA per side) and PMOS loads. Each first-stage output drives a PMOS common-source stage (72u/0.2u) with an NMOS current source, and a 0.35 pF `cap_cmim` in series with a 1.3 kohm `rppd` compensates each side. A rise at `inp` raises `outp`, so in the flip-around MDAC the top plate whose Cf goes to `outp` connects to `inn`.
+`ota` is a two-stage Miller amplifier. The first stage is a telescopic cascode with an NMOS input pair (32u/0.4u, gm1 about 1 mS at 55 uA per side) and PMOS loads. Each first-stage output drives a PMOS common-source stage (72u/0.2u) with an NMOS current source, and a 0.35 pF `cap_cmim` in series with a 2.4 kohm `rppd` compensates each side (1.3 kohm until the crossed corners; see the note on phase margin at the slow corner, hot). A rise at `inp` raises `outp`, so in the flip-around MDAC the top plate whose Cf goes to `outp` connects to `inn`.
 
 Every current comes from the 20 uA that the bias cell pushes into `ibias`, where the diode `MB0` sets the tail (6x), the output sinks (6x each) and two 10 uA bias branches. The cascode gates are replicas plus an I*R drop. The NMOS cascode's replica hangs from the tail node through 16 kohm, so the input pair keeps about 0.16 V of Vds whatever the input common mode is. The PMOS cascode's replica sits under 27 kohm from vdd, which leaves about 0.27 V across the loads.
 

@@ -28,7 +28,9 @@ corner and temperature points (`signoff sim signoff/haysplit.toml ota_gain --cor
 | 1 | no seed on the OTA's tail | ss, 0 C still stopped, and ff, 70 C landed railed (305 mV of common mode) |
 | 2 | each point started from the last one's solution, out from mid swing | ss, 0 C stopped at mid swing |
 | 3 | as 2, with the tail seeded again | ff, 0 C landed railed (600 mV from target) |
+| 4 | the CI sweep with ngspice's default gmin of 1e-12 in place of 1e-16 | ss, 0 C stopped at the first point, -0.6 V (ss only, 2026-12-20) |
+| 5 | the CI sweep with the KLU solver | singular-matrix warnings at the first operating point of every run, on the noise nodes of switches that are off; stopped before it finished (tt and ss, 2026-12-20) |
 
-The bench is back as it ran in CI, and the row is on the open list. A sweep that falls back to a
+The bench is back as it ran in CI, and the row is on the open list with its best figure. A sweep that falls back to a
 fresh operating point only where the continued one misses its target would combine what worked
 in each try; it has not been written.

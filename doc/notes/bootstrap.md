@@ -1,7 +1,7 @@
 # bootstrap: sizing misses met on the way
 
 ## Too little margin with 1.0 um fingers
-The first cut had 1.0/0.13 um fingers and a 218 fF boost capacitor. At ss, 0 C and 1.14 V the eight fingers measured 195 ohm at in = 0.9 V in the switch bench, only just under the 200 ohm budget. The overdrive is thinnest at 0.9 V, where body effect raises the threshold most. We widened the fingers to 1.2 um and the capacitor to 276 fF (13.5 um square). The same bench now gives 148 ohm at 0 C and 154 ohm at 70 C.
+The first cut had 1.0/0.13 um fingers and a 218 fF boost capacitor. At ss, 0 C and 1.14 V the eight fingers measured 195 ohm at in = 0.9 V in the switch bench, only just under the 200 ohm budget. The overdrive is thinnest at 0.9 V, where body effect raises the threshold most. We widened the fingers to 1.2 um and the capacitor to 276 fF (13.5 um square). The same bench now gives 148 ohm at 0 C and 154 ohm at 70 C. Once the switch was drawn, the gate wiring took more of that charge, and the capacitor is now 490 fF (18 um square; see the note on the bootstrapped switch at the slow corner with small capacitors).
 
 ## A longer bottom-plate switch leaks more
 We tried MIN at 1.0/0.3 um to cut its off-state leakage from `in` to the grounded bottom plate. At ff, 70 C and in = 0.9 V the leakage rose from 0.66 nA to 4.6 nA instead. The kit's lv NMOS has a lower threshold at 0.3 um than at 0.13 um (reverse short-channel effect), so the longer device is the leakier one. MIN stays at 0.8/0.13 um.

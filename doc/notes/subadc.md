@@ -12,13 +12,13 @@ capacitor arrays and top-plate switches to `vcmi` from the bias cell). The input
 and the clock through 50 ohm into the phase generator, whose p1eb strobes the comparators. Where
 the MDAC would take its bottom plates to the references in p2, they keep the sampled input here.
 
-The search runs in one transient. The deck stops 8 ns after each strobe, reads the comparator under
+The search runs in one transient per run. The deck stops 8 ns after each strobe, reads the comparator under
 test, and moves the input 2 ns later, in p2, to the middle of that threshold's remaining interval.
-The six thresholds of a mode take turns, so the input jumps across the range from one conversion to
-the next as a real signal may. Each threshold starts with a 64 mV interval around its ideal value
-and takes six decisions, so it is known to 1 mV and printed as the middle of the last interval.
-One warm-up conversion, 36 in the plain mode and 36 in the shifted mode make 73 conversions.
-A threshold that ends on either edge of its interval fails the run.
+The thresholds of a run take turns, so the input jumps by 125 to 250 mV from one conversion to the
+next as a real signal may. Each is printed as the middle of its last 1 mV interval. The first
+version found all twelve in one run of 73 conversions, from 64 mV intervals and six decisions
+each; the split into four runs is described under the run time below. A threshold that ends on
+either edge of its interval fails the run.
 
 ## Thresholds compressed by kickback
 
@@ -139,7 +139,16 @@ run on 2026-12-20 on the schematic. A run took 18.5 minutes at tt, 17 at ss and 
 core, with other simulations sharing the machine, which is more than twice the 8 minutes planned
 for this bench. About 14 s go into each conversion and about 40 s into the two operating points.
 In a rusage run of a 200 ns slice, nine tenths of the time went into loading the matrix, that is
-into the transistor models of both sub-ADCs, the six bootstrap switches and the phase generator. Fewer conversions would need a coarser result or a narrower starting interval.
+into the transistor models of both sub-ADCs, the six bootstrap switches and the phase generator.
+
+The bench now splits that search over four runs at each corner, set by two deck parameters: the
+mode, and the lower or upper three thresholds of it. Each threshold starts from a 32 mV interval
+around its ideal value and takes five decisions, so it still ends known to 1 mV, and the run takes
+one warm-up conversion and 15 more. A threshold more than 16 mV from ideal ends on an edge of its
+interval, and the run then prints no figure and fails. At tt the four runs found the same
+thresholds as the single run above and took about 4 minutes each, eight simulations sharing the
+machine (`signoff sim signoff/haysplit.toml subadc --corner tt`, 2026-12-20). The threshold
+budget is printed by the run that finds the lower shifted thresholds.
 
 ## Threshold budget
 

@@ -17,3 +17,11 @@ did not change yet: the comparators hold about a third of the transistors (51 ea
 standard-cell decode of `mdacswitch` another fifth. Trapezoidal integration with a looser trtol
 was about 1.3 times faster on a 500 ns slice, and reltol of 2e-3 with a 2 ns step cap about 1.25
 times; neither was adopted yet.
+
+With the drawn MDAC the CI run of 2026-12-20 took 16.6 to 20.4 minutes a corner. ngspice's KLU
+solver (`.options klu`) then brought a run at tt down to 11.8 minutes, six other simulations
+sharing the machine, with the same figures to the last printed digit (1.07 LSB, 0.39%,
+1.461 mW; `signoff sim signoff/haysplit.toml full --corner tt`, 2026-12-20). The same solver was
+about 1.3 times faster on the settling bench, gave no gain on the common-mode start bench, and
+left the gain bench's operating points with singular-matrix warnings, so that bench and the
+noise bench keep the default solver.
