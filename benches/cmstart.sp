@@ -40,8 +40,9 @@ xcln2 cln 0 cap_cmim w=4.4u l=4.4u
 * The sense node is the only node set by hand: at 0 V in the first run and at the supply in
 * the second. Every other node, the bias included, comes from the operating point in p1.
 * Gmin stepping fails on this deck after about 30 s, and source stepping alone finds the same
-* operating point in a few seconds. The KLU solver as in the other transient benches.
-.options rshunt=1e10 reltol=2e-3 gminsteps=0 noopiter klu
+* operating point in a few seconds. The default solver stays: with KLU, source stepping failed
+* at ss and the run fell back to a transient operating point.
+.options rshunt=1e10 reltol=2e-3 gminsteps=0 noopiter
 .ic v(xhalf.xmdac.sense)={sense_at_vdd*vdd}
 
 .control

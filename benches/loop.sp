@@ -14,8 +14,11 @@ Vzn xn topn dc 0 ac -0.5
 Vmn xn inp_b 0
 Izn 0 xn dc 0 ac 0
 
-* the broken loop leaves the DC solver a second, railed common-mode point at ss, 0 C
-.nodeset v(outp)=0.6 v(outn)=0.6 v(inp_b)=0.58 v(inn_b)=0.58
+* The broken loop leaves the DC solver a second, railed common-mode point at ss, 0 C. The first
+* stage, vcmfb, the CMFB sense node and the OTA's tail are seeded as in the gain bench: with the
+* outputs and inputs alone, the operating point at ss failed once the Miller capacitors were small.
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp_b)=0.58 v(inn_b)=0.58 v(o1p)=0.62 v(o1n)=0.62 v(vcmfb)=0.6
++ v(sense)=0.42 v(xota.tail)=0.2
 
 .control
 set num_threads=1

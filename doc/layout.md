@@ -44,21 +44,21 @@ The array's bottom-plate wires leave it at the bottom and turn left in a stairca
 ## Results
 
 DRC, LVS and extraction come from the CI run of 2026-12-20 (`signoff run signoff/mdac.toml` in a
-clean clone), on the layout committed with this section. Every cell has zero errors in the kit's
-KLayout deck and its Magic extraction matches its schematic in netgen, `mdac` against
-`spice/mdac.sp` with the leaves' netlists below it. The planted fault
+clean clone), on the layout with 2.4 kohm nulling resistors and 490 fF boost capacitors. Every
+cell has zero errors in the kit's KLayout deck and its Magic extraction matches its schematic in
+netgen, `mdac` against `spice/mdac.sp` with the leaves' netlists below it. The planted fault
 `tests/faults/mdac_c1_on_cf.patch`, which lands one C1 unit on Cf's wire, fails LVS in the same
 run, and the row `settling` is met at every corner on the extracted assembly through
-`mdac_settling` (0.148 mV at worst, ss, 0 C). That configuration ended SIGNOFF PASS.
+`mdac_settling` (0.125 mV at worst, ss, 0 C). That configuration ended SIGNOFF PASS.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
 | capdac | 5779 | 205.2 |
-| bootstrap | 1646 | 167.0 |
-| mdacswitch | 7307 | 1008.2 |
+| bootstrap | 1911 | 172.8 |
+| mdacswitch | 7306 | 1008.2 |
 | cmfb | 2727 | 169.0 |
-| ota | 6420 | 654.6 |
-| mdac | 99613 | 4211.6 |
+| ota | 6420 | 656.3 |
+| mdac | 106084 | 4268.3 |
 
 Area is the bounding box (`CELL.area_um2`) and wiring is the extracted capacitance that signoff prints (`CELL.wiring_fF`), capacitance only. In the extracted `mdac` of the layout before the CMFB's diode and cascode went to single fingers (`signoff run signoff/mdac.toml -j 2`, 2026-12-20), the summing nodes carry 84.1 fF (sump) and 98.9 fF (sumn) of wiring, most of it to the vss shields, and each couples 0.04 fF to `resp` and less than 0.01 fF to `resn`. The n-side node is larger because its track climbs past the array to the OTA. Each unit of the array has about 0.7 fF from its bottom plate to its own top-plate stripe, quarter units included.
 
@@ -66,14 +66,28 @@ With the layout keys in `signoff/haysplit.toml`, a testbench that holds a half s
 
 | row | tt, 0 C | tt, 70 C | run |
 |---|---|---|---|
-| settling: residue error 40 ns into amplify (mV) | 0.033 | 0.035 | extracted |
-| cmfb_settling: output common mode 40 ns into amplify (mV) | 7.4 | 14.5 | extracted |
-| settling (mV) | 0.0107 | 0.0106 | schematic |
-| cmfb_settling (mV) | 1.10 | 5.55 | schematic |
-| ota_gain: lowest open-loop gain (dB) | 70.73 | 65.83 | extracted leaves |
+| settling: residue error 40 ns into amplify (mV) | 0.036 | 0.012 | extracted, CI |
+| cmfb_settling: output common mode 40 ns into amplify (mV) | 3.8 | 6.0 | extracted, CI |
+| ota_gain: lowest open-loop gain (dB) | 70.77 | 65.89 | extracted leaves, CI |
+| settling (mV) | SCH_S0 | SCH_S70 | schematic |
+| cmfb_settling (mV) | SCH_C0 | SCH_C70 | schematic |
 
-The residue settles well inside the specification's 0.5 mV on the extraction, three times slower than on the schematic. The output common mode does not: it settles about 6 mV (0 C) and 12 mV (70 C) above 600 mV, against 0.5 mV and 5 mV on the schematic, so `cmfb_settling` misses the specification's 10 mV at 70 C. The notes on the drawn MDAC trace how the clock charge on the CMFB's nodes first put it 12 mV low and how moving the switch gates removed that. The cause of the remaining offset is not found yet.
+The extracted rows come from the CI run of 2026-12-20 named above, the schematic rows from
+`signoff sim signoff/haysplit.toml ... --schematic --corner tt,ss,ff --samples 0` of the same day
+on the same circuits. The schematics no longer hold their estimated wire loads.
 
-The settling rows come from `signoff sim signoff/haysplit.toml settling --corner tt --samples 0 -j 2` on 2026-12-20, the schematic rows with `--schematic` added. The schematics no longer hold their estimated wire loads. The gain comes from `signoff sim` of `ota_gain` at tt on the same day, run from a copy of the testbench without its four saturation probes, because the probes name schematic devices (`@n.xota.xm9p...`) that the flat extraction does not have. The testbench as committed stops on them.
+The first extraction left the output common mode 12 mV above 600 mV at tt, 70 C (14.5 mV in
+the settling run), against 5.5 mV on the schematic. The notes on the drawn MDAC trace how the
+clock charge on the CMFB's nodes first put it 12 mV low and how moving the switch gates removed
+that, and how the CMFB's diode and cascode, drawn with more fingers than the schematic, gave the
+rest; drawn as single fingers they give the figures above.
 
-Because the amplify testbenches now simulate the extracted OTA, the planted fault `tests/faults/ota_miller_small.patch` shrinks the Miller capacitors in the layout script as well as in the schematic, and its build remakes the layout. On the patched copy the phase margin falls to 32.6 deg at tt (`signoff run signoff/haysplit.toml --only faults -j 2`, 2026-12-20; the run was stopped before its clean reference run had finished).
+Because the amplify testbenches simulate the extracted OTA, the planted fault
+`tests/faults/ota_miller_small.patch` shrinks the Miller capacitors in the layout script as well
+as in the schematic, and its build remakes the layout. In the CI run above the patched copy's
+phase margin fell to 34.5 deg at tt and 36.8 deg at ff, but its loop bench found no operating
+point at ss, and signoff counts a row with a void run as not measured rather than failed, so
+the fault was not counted as caught. The loop bench now seeds the first stage, `vcmfb`, the
+sense node and the OTA's tail as the gain bench does; on a copy of that ss run the patched loop
+then gives 39.0 deg, and the unpatched loop gives the same margins as before at every locked and
+crossed corner.

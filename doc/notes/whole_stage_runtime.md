@@ -22,6 +22,7 @@ With the drawn MDAC the CI run of 2026-12-20 took 16.6 to 20.4 minutes a corner.
 solver (`.options klu`) then brought a run at tt down to 11.8 minutes, six other simulations
 sharing the machine, with the same figures to the last printed digit (1.07 LSB, 0.39%,
 1.461 mW; `signoff sim signoff/haysplit.toml full --corner tt`, 2026-12-20). The same solver was
-about 1.3 times faster on the settling bench, gave no gain on the common-mode start bench, and
-left the gain bench's operating points with singular-matrix warnings, so that bench and the
-noise bench keep the default solver.
+about 1.3 times faster on the settling bench. It gave no gain on the common-mode start bench,
+whose source stepping then failed at ss in the CI run of 2026-12-20 and fell back to a transient
+operating point, and it left the gain bench's operating points with singular-matrix warnings;
+those two benches and the noise bench keep the default solver.
