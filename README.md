@@ -26,57 +26,59 @@ empty HOME, which runs `signoff run` on `signoff/haysplit.toml` and `signoff/mda
 the row says otherwise. In that run the MDAC of each half (`ota`, `cmfb`, `capdac`, `bootstrap`,
 `mdacswitch` and the assembly `mdac`) is simulated from its extracted layout, with capacitance
 only, and the sub-ADC, bias and phase generator from their schematics. The schematic column gives
-the same row from `signoff sim ... --schematic` runs of 2026-12-20 on the same circuits, where
-every cell is the schematic. Rows at 0 and 70 C give the worse of the two at each corner.
+the same row from `signoff sim signoff/haysplit.toml full settling ota_gain loop noise startup
+cmstart subadc switch --schematic --corner tt,ss,ff --samples 0` of 2026-12-20 on the same
+circuits, where every cell is the schematic. Rows at 0 and 70 C give the worse of the two at
+each corner.
 
-That CI run ended SIGNOFF PASS for `signoff/mdac.toml` and SIGNOFF FAIL for
-`signoff/haysplit.toml`, on two counts. The sub-ADC bench read the OTA's operating point through
-device names that a drawn OTA does not have, so its three runs gave no value. The bench now bounds
-that term without them, and its figures below come from the mended bench. The gain run at ss,
-0 C was voided for an ngspice error at one operating point, and that row is on the open list.
+That CI run (commit 2e9901f) ended SIGNOFF PASS for `signoff/mdac.toml` and SIGNOFF OPEN for
+`signoff/haysplit.toml`: every row that failed there is on the open list, which holds the gain
+run at ss, 0 C and the rows of the model and the trim engine, which are not built yet. Both
+planted faults of the macro and the layout fault of the MDAC were caught.
 
 | row | limit | tt | ss | ff | schematic tt / ss / ff | status |
 |---|---|---|---|---|---|---|
-| function_tt: largest error of a half's word after its best-fit line | at most 4 LSB | 1.07 | | | 1.00 | met |
-| function: the same at every corner | at most 4 LSB | 1.07 | 1.03 | 1.06 | 1.00 / 0.58 / 0.65 | met |
+| function_tt: largest error of a half's word after its best-fit line | at most 4 LSB | 0.93 | | | 0.61 | met |
+| function: the same at every corner | at most 4 LSB | 0.93 | 1.03 | 0.86 | 0.61 / 0.50 / 0.61 | met |
 | power while converting | at most 2.8 mW | 1.46 | (1.13) | (1.97) | 1.41 / (1.09) / (1.92) | met |
-| ota_gain: lowest open-loop gain over +-0.6 V, 0 and 70 C | at least 60 dB | 65.9 | 64.0 (70 C); 0 C voided, see below | 63.1 | 66.1 / 64.0 (70 C) / 63.6 | open |
-| phase_margin: amplify loop with its real load | at least 60 deg | 75.3 | 80.5 | 78.7 | 79.4 / 83.8 / 82.5 | met |
-| settling: residue error 40 ns into p2, 0 and 70 C | at most 0.5 mV | 0.034 | 0.140 | 0.079 | 0.014 / 0.023 / 0.010 | met |
-| settling_mismatch: the same on 5 mismatch samples at tt | at most 0.5 mV | 0.038 | | | | met |
-| cmfb_settling: output common mode 40 ns into p2, 0 and 70 C | at most 10 mV | 6.9 | 7.7 | 5.3 | 4.6 / 6.3 / 5.1 | met |
-| noise: both halves, input-referred, 70 C | at most 200 uVrms | 146.1 | 158.6 | 150.4 | 141.6 / 153.9 / 145.8 | met |
+| ota_gain: lowest open-loop gain over +-0.6 V, 0 and 70 C | at least 60 dB | 65.9 | 64.0 (70 C); 0 C voided, see below | 63.1 | 66.1 / 64.0 (70 C); 0 C railed / 63.6 | open |
+| phase_margin: amplify loop with its real load | at least 60 deg | 81.9 | 87.5 | 84.8 | 86.9 / 91.8 / 89.7 | met |
+| settling: residue error 40 ns into p2, 0 and 70 C | at most 0.5 mV | 0.036 | 0.115 | 0.055 | 0.006 / 0.013 / 0.005 | met |
+| settling_mismatch: the same on 5 mismatch samples at tt | at most 0.5 mV | 0.039 | | | | met |
+| cmfb_settling: output common mode 40 ns into p2, 0 and 70 C | at most 10 mV | 6.0 | 6.7 | 5.3 | 4.7 / 5.4 / 5.2 | met |
+| noise: both halves, input-referred, 70 C | at most 200 uVrms | 150.2 | 166.9 | 152.8 | 147.0 / 165.5 / no figure | met |
 | comparator_offset: sigma of 40 samples, outer shifted threshold | at most 4 mV | 2.31 | | | (comparator is schematic) | met |
 | comparator_offset_zero (own row): the same at the zero threshold | at most 4 mV | 1.63 | | | | met |
-| startup: bias within 2% after 95% of a 100 us ramp, or from zero current, 0 and 70 C | at most 5 us | 0.07 | 0.34 | 0.07 | 0.07 / 0.33 / 0.07 | met |
-| interstage_gain (own row): each half's residue gain in each mode | at most 1% | 0.39 | 0.28 | 0.55 | 0.13 / 0.03 / 0.06 | met |
+| startup: bias within 2% after 95% of a 100 us ramp, or from zero current, 0 and 70 C | at most 5 us | 0.07 | 0.37 | 0.06 | 0.07 / 0.44 / 0.07 | met |
+| interstage_gain (own row): each half's residue gain in each mode | at most 1% | 0.36 | 0.24 | 0.48 | 0.13 / 0.03 / 0.08 | met |
 | cm_startup (own row): conversions until the common mode stays within 10 mV, from either rail | at most 20 | 15 | 15 | 15 | 15 / 15 / 15 | met |
-| subadc_thresholds (own row): worst threshold error, both modes, to 1 mV | at most 25 mV | 0.5 | 1.5 | 0.5 | 0.5 / 1.5 / 0.5 ** | met |
-| threshold_budget (own row): outer systematic error + 3 sigma comparator + 3 sigma OTA | at most 25 mV | 19.2 | 19.2 | 19.2 | 18.6 / 18.6 / 18.6 ** | met |
-| switch_ron (own row): bootstrapped switch, 0.3 to 0.9 V, ss 0 C | at most 200 ohm | | 199.6 | | | met |
-| mdac settling (`signoff/mdac.toml`): drawn MDAC alone, 0 and 70 C | at most 0.5 mV | 0.031 | 0.148 | 0.054 | | met |
+| subadc_thresholds (own row): worst threshold error, both modes, to 1 mV | at most 25 mV | 1.5 | 1.5 | 1.5 | 1.5 / 1.5 / 1.5 | met |
+| threshold_budget (own row): outer systematic error + 3 sigma comparator + 3 sigma OTA | at most 25 mV | 19.2 | 19.2 | 19.2 | 19.2 / 19.2 / 19.2 | met |
+| switch_ron (own row): bootstrapped switch, 0.3 to 0.9 V, ss 0 C | at most 200 ohm | | 147.9 | | 120.4 at ss | met |
+| mdac settling (`signoff/mdac.toml`): drawn MDAC alone, 0 and 70 C | at most 0.5 mV | 0.030 | 0.125 | 0.037 | | met |
 | mdac DRC, LVS (`signoff/mdac.toml`): six drawn cells | zero errors, match | pass | | | | met |
 | sndr, gain_agreement, trim_time, sfdr | see limits | | | | | not built (model) |
 | engine_bench, engine_reset, flow_violations, flow_slack | see limits | | | | | not built (trim engine) |
 
-Figures in brackets are printed at corners where the row does not apply. The extracted columns
-come from the CI run, except the sub-ADC rows: the CI run of both stopped on the OTA's device
-names, which a drawn OTA does not have, and their figures come from the mended bench
-(`signoff sim signoff/haysplit.toml subadc --corner tt,ss,ff`, 2026-12-20, with the drawn MDAC's
-sampling network on the input). The OTA gain run at ss, 0 C printed 69.5 dB, but ngspice reported
-errors at one of its operating points, so signoff voided it (open list, and the note on the gain
-bench's operating point). Two stars mark the schematic sub-ADC runs of the sub-ADC notes, of 2026-12-20, which took the
-OTA's part of the budget from the schematic's operating point. The schematic columns come
-from `signoff sim signoff/haysplit.toml full settling ota_gain loop noise startup cmstart
---schematic --corner tt,ss,ff --samples 0` of 2026-12-20 on the same circuits; its gain run at ss,
-0 C landed on the railed operating point and gave no figure either.
+Figures in brackets are printed at corners where the row does not apply. The OTA gain run at
+ss, 0 C printed 69.5 dB, but ngspice reported errors at one of its operating points, so signoff
+voided it (open list, and the note on the gain bench's operating point). On the schematic the gain run at ss, 0 C landed on the railed operating point, which the bench voids, and the noise run at ff found no operating point, so neither gave a figure. The
+sub-ADC's figures are the middle of a 1 mV interval, so a threshold on its ideal value reads
+0.5 mV; the threshold budget takes the OTA's offset from a Pelgrom bound (notes, Sub-ADC).
 
-The whole-stage run (`full`) converts 16 levels after three warm-up cycles, with the halves in
-both mode pairings and the mode pins changed in mid-p2, and fits each half's unrounded residue in
-each mode for its interstage gain (notes, Interstage gain from the whole-stage run). The plots in
-`doc/` are drawn by `make plots` from the CI run: `reconstruction.png`, each half's word less its
-best-fit line at tt, and `settling.png`, the residue after the largest steps at tt, 0 C. The drawn
-MDAC is in `doc/mdac_layout.png`, described in the page Drawn MDAC.
+Against the previous CI run of the same day, the nulling resistors went from 1.3 to 2.4 kohm and
+the boost capacitors from 276 to 490 fF, after the crossed corners found 55.6 degrees of phase
+margin at ss, 70 C and 236.9 ohm at ss, 0 C with bcs capacitors (page Crossed corners). Phase
+margin rose by 4 to 7 degrees at the locked corners, the switch at ss went from 199.6 to
+147.9 ohm, and settling at ss from 0.140 to 0.115 mV; noise at ss rose from 158.6 to 166.9 uVrms,
+which we have not traced.
+
+The whole-stage run (`full`) converts 16 levels after three warm-up conversions, with the halves
+in both mode pairings and the mode pins changed in mid-p2, and fits each half's unrounded
+residue in each mode for its interstage gain (notes, Interstage gain from the whole-stage run).
+The plots in `doc/` are drawn by `make plots` from the CI run: `reconstruction.png`, each half's
+word less its best-fit line at tt, and `settling.png`, the residue after the largest steps at
+tt, 0 C. The drawn MDAC is in `doc/mdac_layout.png`, described in the page Drawn MDAC.
 
 ![drawn MDAC](doc/mdac_layout.png)
 
@@ -91,22 +93,23 @@ build/signoff/haysplit build/signoff/mdac`.
 
 | bench | runs | minutes, one core each |
 |---|---|---|
-| settling | 11 | 101.1 |
-| subadc | 3 | 57.7 |
-| full | 3 | 53.7 |
-| comparator | 40 | 35.2 |
-| cmstart | 3 | 19.1 |
-| ota_gain | 6 | 12.6 |
-| mdac_settling | 6 | 11.3 |
-| switch | 1 | 2.7 |
-| startup | 6 | 2.0 |
-| noise | 3 | 1.0 |
-| loop | 3 | 0.9 |
-| all | | 297.5 |
+| settling | 11 | 78.5 |
+| subadc | 12 | 44.1 |
+| comparator | 40 | 37.6 |
+| full | 3 | 36.1 |
+| cmstart | 3 | 16.8 |
+| ota_gain | 6 | 14.3 |
+| mdac_settling | 6 | 13.7 |
+| switch | 1 | 2.5 |
+| startup | 6 | 1.9 |
+| noise | 3 | 1.2 |
+| loop | 3 | 1.0 |
+| all | | 247.7 |
 
-The whole CI run took 49.5 minutes on 8 cores, against the 45 minutes we aimed at. The fault
-runs and the drawn MDAC's DRC, LVS and extraction took about 3 minutes more and are not in the
-table. The whole stage, settling and sub-ADC runs are each over their planned minutes (open list).
+The whole CI run took 33.0 minutes on 8 cores, within the 45 minutes asked and above the 30
+aimed at. The fault runs and the drawn MDAC's DRC, LVS and extraction are not in the table. One
+whole-stage run took 11.6 to 12.7 minutes against the 12 planned and one settling run 6.5 to
+8.1 against 6 (open list); a sub-ADC run took 3.4 to 3.9 minutes against 8.
 
 ## Running it
 
@@ -121,7 +124,7 @@ and pass the tests:
     bash .ci/setup && make test
 
 `make full` builds the netlists from the schematics and the drawn MDAC from `layout/mdac.py`, and
-runs `signoff sim signoff/haysplit.toml full --corner tt` (17 to 20 minutes on one core).
+runs `signoff sim signoff/haysplit.toml full --corner tt` (about 12 minutes on one core).
 `make bench BENCH=settling CORNER=ss` runs any other bench at one corner, and `make signoff` runs
 the whole sign-off, as CI does with `.ci/run`. `signoff` is the sign-off command that the project
 needs and does not contain. Only a last line

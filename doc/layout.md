@@ -43,8 +43,8 @@ The array's bottom-plate wires leave it at the bottom and turn left in a stairca
 
 ## Results
 
-DRC, LVS and extraction come from the CI run of 2026-12-20 (`signoff run signoff/mdac.toml` in a
-clean clone), on the layout with 2.4 kohm nulling resistors and 490 fF boost capacitors. Every
+DRC, LVS and extraction come from the CI run of 2026-12-20 on commit 2e9901f (`signoff run
+signoff/mdac.toml` in a clean clone), on the layout with 2.4 kohm nulling resistors and 490 fF boost capacitors. Every
 cell has zero errors in the kit's KLayout deck and its Magic extraction matches its schematic in
 netgen, `mdac` against `spice/mdac.sp` with the leaves' netlists below it. The planted fault
 `tests/faults/mdac_c1_on_cf.patch`, which lands one C1 unit on Cf's wire, fails LVS in the same
@@ -69,8 +69,8 @@ With the layout keys in `signoff/haysplit.toml`, a testbench that holds a half s
 | settling: residue error 40 ns into amplify (mV) | 0.036 | 0.012 | extracted, CI |
 | cmfb_settling: output common mode 40 ns into amplify (mV) | 3.8 | 6.0 | extracted, CI |
 | ota_gain: lowest open-loop gain (dB) | 70.77 | 65.89 | extracted leaves, CI |
-| settling (mV) | SCH_S0 | SCH_S70 | schematic |
-| cmfb_settling (mV) | SCH_C0 | SCH_C70 | schematic |
+| settling (mV) | 0.0056 | 0.0060 | schematic |
+| cmfb_settling (mV) | 2.1 | 4.7 | schematic |
 
 The extracted rows come from the CI run of 2026-12-20 named above, the schematic rows from
 `signoff sim signoff/haysplit.toml ... --schematic --corner tt,ss,ff --samples 0` of the same day
@@ -84,10 +84,11 @@ rest; drawn as single fingers they give the figures above.
 
 Because the amplify testbenches simulate the extracted OTA, the planted fault
 `tests/faults/ota_miller_small.patch` shrinks the Miller capacitors in the layout script as well
-as in the schematic, and its build remakes the layout. In the CI run above the patched copy's
-phase margin fell to 34.5 deg at tt and 36.8 deg at ff, but its loop bench found no operating
-point at ss, and signoff counts a row with a void run as not measured rather than failed, so
-the fault was not counted as caught. The loop bench now seeds the first stage, `vcmfb`, the
-sense node and the OTA's tail as the gain bench does; on a copy of that ss run the patched loop
-then gives 39.0 deg, and the unpatched loop gives the same margins as before at every locked and
+as in the schematic, and its build remakes the layout. In the first CI run of these circuits
+(2026-12-20, commit c90fe05) the patched copy's phase margin fell to 34.5 deg at tt and 36.8 deg
+at ff, but its loop bench found no operating point at ss, and signoff counts a row with a void
+run as not measured rather than failed, so the fault was not counted as caught. The loop bench
+now seeds the first stage, `vcmfb`, the sense node and the OTA's tail as the gain bench does. In
+the CI run on commit 2e9901f the patched copy gives 34.5, 39.0 and 36.8 deg at tt, ss and ff and
+the fault is caught, and the unpatched loop gives the same margins as before at every locked and
 crossed corner.

@@ -11,14 +11,19 @@ figures for the extracted OTA.
 The fix raises each nulling resistor from 1.3 to 2.4 kohm (`RZP`, `RZN`: 1 um by 8.7 um of
 rppd), which moves the compensation zero down towards the crossover and adds phase there. On
 the schematic 2.0 kohm gave 65.5 degrees at ss, 70 C and 2.4 kohm 67.6. With 2.4 kohm drawn,
-the extracted loop bench gives the following (`signoff sim corners/crossed.toml loop --corner
-...`, 2026-12-20):
+the extracted loop bench gives the following, with the larger boost capacitors of the note on
+the bootstrapped switch also in place (`make crossed` of 2026-12-20 for the crossed corners, the
+CI run of the same day for tt, ss and ff):
 
 | corner | tt | ss | ff | ss_hot | ss_bcs | ff_wcs | sf | fs | ff_cold_low | ff_hot_low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| phase margin, deg | 81.9 | 87.6 | 84.9 | 61.3 | 84.1 | 88.2 | 82.5 | 76.9 | 80.1 | 81.9 |
+| phase margin, deg | 81.9 | 87.5 | 84.8 | 61.3 | 84.0 | 88.1 | 82.4 | 76.9 | 80.1 | 81.9 |
 
-The slow, hot case now meets 60 degrees by 1.3 degrees, which is little. A larger resistor
-(2.6 kohm, 10 um) left the bench's operating point at ss, 0 C on the railed solution, so we
-stopped at 2.4 kohm. The planted fault with a tenth of the Miller capacitance still loses its
-margin (37 to 41 degrees on the schematic at tt, ss and ff).
+The slow, hot case now meets 60 degrees by 1.3 degrees, which is little. On the schematic a
+larger resistor (2.6 kohm, 10 um) left the loop bench's operating point at ss, 0 C on the railed
+solution, before that bench seeded its first stage, so we stopped at 2.4 kohm. The planted fault with a tenth of the Miller capacitance still loses its
+margin (37 to 41 degrees on the schematic at tt, ss and ff, and 34.5 to 39.0 degrees extracted;
+see the page Drawn MDAC for the operating point that the fault's run at ss first missed). The
+noise at ss rose from 158.6 to 166.9 uVrms on the extraction and from 153.9 to 165.5 on the
+schematic, within the 200 allowed; we have not separated which part of the amplify-phase noise
+grew.
