@@ -148,7 +148,11 @@ one warm-up conversion and 15 more. A threshold more than 16 mV from ideal ends 
 interval, and the run then prints no figure and fails. At tt the four runs found the same
 thresholds as the single run above and took about 4 minutes each, eight simulations sharing the
 machine (`signoff sim signoff/haysplit.toml subadc --corner tt`, 2026-12-20). The threshold
-budget is printed by the run that finds the lower shifted thresholds.
+budget is printed by the run that finds the lower shifted thresholds. Each run holds one mode, so
+the bench no longer decides right after a mode change as the single run did; the whole-stage run
+still changes both modes in mid-p2 and converts on after it, and the reference settling after a
+mode change has not been measured since the comparators' reference gates got their hold network
+(see above).
 
 ## Threshold budget
 
