@@ -1,0 +1,458 @@
+"""The model's bench at one corner: block runs on transistors, the model's parameters, its figures."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import codes, full, sine, spectrum, waveform
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "model" / "decks"
+BENCHES = ROOT / "benches"
+
+# kit mismatch, mV um per device
+AVT_NMOS = 3.9
+AVT_PMOS = 2.2
+
+# ngspice lines that mean a run can't be trusted
+FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                      r"transient op|gmin stepping failed|source stepping failed|"
+                      r"no such vector|unable to open|undefined parameter")
+VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
+
+CAP_GROUPS = {"cf": ("cf", "res"), "c1": ("u1a", "u1b"), "c2": ("u2a", "u2b"), "c3": ("u3a", "u3b"), "cq": ("qa", "qb")}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    """Where the block runs take their models and cells from, and where they run."""
+
+    def __init__(self, header, netlist, folder, vdd):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.vdd = float(vdd)
+        self.cells = self.netlist.read_text()
+
+    def deck(self, name, body):
+        text = "\n".join([f"haysplit model bench: {name}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                          body, f".param vdd={self.vdd}", ".end", ""])
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        return path
+
+    def simulate(self, name, body):
+        """Run one deck in ngspice and return the figures it printed; any failure stops the bench."""
+        deck = self.deck(name, body)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, timeout=1800)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or (failure := FAILURES.search(text)):
+            line = failure.group(0).strip() if done.returncode == 0 else f"exit status {done.returncode}"
+            raise BenchError(f"ngspice run {name} failed ({line}); see {log}")
+        return {key.lower(): float(value) for key, value in VALUE.findall(text)}
+
+
+def deck_body(path):
+    """A bench deck without its title and .end, with the project's includes read in."""
+    lines = path.read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            body.append(deck_body_included(path.parent / match.group(1)))
+        elif line.strip().lower() != ".end":
+            body.append(line)
+    return "\n".join(body)
+
+
+def deck_body_included(path):
+    return "\n".join(line for line in path.read_text().splitlines())
+
+
+def subcircuit(cells, name):
+    """The device lines of one subcircuit, continuation lines joined."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)^\.ends", cells)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    return match.group(1).replace("\n+", " ").splitlines()
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1)
+
+
+def device_size(words, key):
+    """A device's w or l in um."""
+    for word in words:
+        if word.lower().startswith(key + "="):
+            return number(word.split("=", 1)[1]) * 1e6
+    raise BenchError(f"device {words[0]} has no {key}")
+
+
+def summing_capacitors(cells):
+    """Every capacitor on the summing nodes: MIM devices by size and plain capacitors in fF.
+
+    The drawn MDAC is one flat extraction whose summing nets are sump and sumn; a schematic
+    keeps its array in capdac, with topp and topn.
+    """
+    for cell, top in (("mdac", "sum"), ("capdac", "top")):
+        try:
+            lines = subcircuit(cells, cell)
+        except BenchError:
+            continue
+        mim, plain = [], []
+        for line in lines[1:]:
+            words = line.split()
+            if len(words) < 4:
+                continue
+            a, b = words[1].lower(), words[2].lower()
+            if words[0][0] in "xX" and words[3].lower() == "cap_cmim":
+                mim.append((a, b, device_size(words, "w"), device_size(words, "l")))
+            elif words[0][0] in "cC":
+                plain.append((a, b, number(words[3]) * 1e15))
+        if any(top in net for a, b, *_ in mim for net in (a, b)):
+            return top, mim, plain
+    raise BenchError("no capacitor array on the summing nodes in the netlist")
+
+
+def unit_capacitances(corner, sizes):
+    """Each MIM size's capacitance at this corner, in fF, from its admittance at 1 MHz."""
+    lines = []
+    for index, (width, length) in enumerate(sizes):
+        lines += [f"Vunit{index} unit{index} 0 dc 0 ac 1",
+                  f"Xunit{index} unit{index} 0 cap_cmim w={width}u l={length}u m=1"]
+    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    for index in range(len(sizes)):
+        lines += [f"let unit{index}_ff = 1e15*mag(i(vunit{index}))/(2*pi*1e6)", f"print unit{index}_ff"]
+    lines += [".endc"]
+    values = corner.simulate("units", "\n".join(lines))
+    return {size: values[f"unit{index}_ff"] for index, size in enumerate(sizes)}
+
+
+def array_capacitors(corner):
+    """Cf, C1 to C3 and Cq as the differential loop sees them, in fF.
+
+    Each is what couples a summing node to its own side's nets of that group, less what couples
+    it to the other side's, averaged over both sides. A wire from a summing node to its own output
+    lies across Cf, so the outputs count with Cf.
+    """
+    top, mim, plain = summing_capacitors(corner.cells)
+    units = unit_capacitances(corner, sorted({(w, l) for *_, w, l in mim}))
+    between = {}
+    for a, b, w, l in mim:
+        between[(a, b)] = between.get((a, b), 0) + units[(w, l)]
+    for a, b, value in plain:
+        between[(a, b)] = between.get((a, b), 0) + value
+
+    def coupling(node, prefixes, side):
+        nets = {f"{prefix}{side}" for prefix in prefixes}
+        return sum(value for (a, b), value in between.items()
+                   if (a == node and b in nets) or (b == node and a in nets))
+
+    values = {}
+    for group, prefixes in CAP_GROUPS.items():
+        positive = coupling(f"{top}p", prefixes, "p") - coupling(f"{top}p", prefixes, "n")
+        negative = coupling(f"{top}n", prefixes, "n") - coupling(f"{top}n", prefixes, "p")
+        values[group] = (positive + negative) / 2
+    if not all(value > 10 for value in values.values()):
+        raise BenchError(f"the array's capacitors were not found on the summing nodes: {values}")
+    return values
+
+
+def amplify_deck_head(path):
+    """The part of an amplify-phase bench ahead of its control script."""
+    body = deck_body(path)
+    return body[:body.lower().index(".control")]
+
+
+def ota_offset(corner):
+    """Input-referred sigma of the OTA's offset, mV, from the input pair and the first-stage loads.
+
+    Pelgrom on each side's summed gate area, the loads referred to the input through their gm
+    over the input pair's, both taken at the amplify phase's operating point at mid swing.
+    """
+    pair, loads = {}, {}
+    for line in subcircuit(corner.cells, "ota")[1:]:
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xX":
+            continue
+        drain, gate, source, model = words[1].lower(), words[2].lower(), words[3].lower(), words[5].lower()
+        area = device_size(words, "w") * device_size(words, "l")
+        name = words[0].lower()
+        if model == "sg13_lv_nmos" and gate in ("inp", "inn"):
+            pair.setdefault(gate, []).append((name, area, "nmos"))
+        elif model == "sg13_lv_pmos" and gate == "vcmfb":
+            # an extraction may name either end the drain
+            loads.setdefault(source if drain == "vdd" else drain, []).append((name, area, "pmos"))
+    if len(pair) != 2 or len(loads) != 2:
+        raise BenchError(f"the OTA's input pair or first-stage loads were not found ({len(pair)} and {len(loads)} sides)")
+    devices = [device for side in (*pair.values(), *loads.values()) for device in side]
+    lines = [amplify_deck_head(BENCHES / "ota_gain.sp"), ".control", "set num_threads=1", "op"]
+    for name, _, kind in devices:
+        lines.append(f"let gm_{name} = @n.xota.{name}.nsg13_lv_{kind}[gm]")
+        lines.append(f"print gm_{name}")
+    lines.append(".endc")
+    values = corner.simulate("offset", "\n".join(lines))
+    gm_pair = sum(values[f"gm_{name}"] for side in pair.values() for name, *_ in side) / 2
+    gm_load = sum(values[f"gm_{name}"] for side in loads.values() for name, *_ in side) / 2
+    area_pair = min(sum(area for _, area, _ in side) for side in pair.values())
+    area_load = min(sum(area for _, area, _ in side) for side in loads.values())
+    sigma_pair = math.sqrt(2) * AVT_NMOS / math.sqrt(area_pair)
+    sigma_load = math.sqrt(2) * AVT_PMOS / math.sqrt(area_load)
+    return {"ota_sigma_mv": math.hypot(sigma_pair, gm_load / gm_pair * sigma_load),
+            "ota_pair_sigma_mv": sigma_pair, "ota_load_sigma_mv": sigma_load,
+            "ota_load_gm_ratio": gm_load / gm_pair, "ota_pair_um2": area_pair, "ota_load_um2": area_load}
+
+
+def ota_gain(corner):
+    values = corner.simulate("gain", deck_body(BENCHES / "ota_gain.sp"))
+    names = ["gain_db_minus_0p6", "gain_db_minus_0p3", "gain_db_zero", "gain_db_plus_0p3", "gain_db_plus_0p6"]
+    if values.get("min_gain_db", 0) <= 0:
+        raise BenchError("the gain run's operating point missed its target, so its gains are void")
+    return [values[name] for name in names]
+
+
+def noise(corner):
+    values = corner.simulate("noise", deck_body(BENCHES / "noise.sp"))
+    if values.get("input_uvrms", 1000) >= 1000:
+        raise BenchError("the noise run's operating point or holder check failed")
+    return values
+
+
+def loop_time_constant(corner):
+    """Closed-loop time constant from the amplify loop's crossover, in ns."""
+    values = corner.simulate("loop", deck_body(BENCHES / "loop.sp"))
+    crossover = values.get("loop_crossover_mhz", 0)
+    if not crossover > 0:
+        raise BenchError("the loop run found no crossover")
+    return 1e3 / (2 * math.pi * crossover), values
+
+
+def thresholds(corner):
+    values = corner.simulate("thresholds", deck_body(DECKS / "thresholds.sp"))
+    if values.get("threshold_bracket_edge", 1) != 0:
+        raise BenchError("a sub-ADC threshold lies outside its 32 mV bracket")
+    found = [values[f"threshold_{index}"] for index in range(12)]
+    return found[:6], found[6:]
+
+
+def transistor_half(corner):
+    """Interstage gain error of the transistor MDAC in each mode, and the on-chip reference."""
+    corner.simulate("half", deck_body(DECKS / "half.sp"))
+    waves = waveform.read(corner.folder / "half.dat")
+    waves.columns["p1e"] = waves.columns.pop("p1e_wave")
+    waves.columns["p2"] = waves.columns.pop("p2_wave")
+    pairs, high = full.conversions(waves, 40e-9, 4)
+    vref = full.onchip_reference(waves, pairs)
+    inputs, dac_codes, modes, residues = full.half_conversions(waves, pairs, high, "a")
+    gains = {}
+    for shifted, name in ((False, "plain"), (True, "shifted")):
+        chosen = modes == shifted
+        gains[name] = full.gain_errors(inputs[chosen], dac_codes[chosen], residues[chosen], vref)[0]
+    return vref, gains, (inputs, dac_codes, modes, residues)
+
+
+MODEL_SOURCES = ["model/half.sv", "model/backend.sv", "rtl/trim_engine.sv"]
+PATTERNS = {"pattern": "tests/cases/errors_three_sigma.txt", "swapped": "tests/cases/errors_three_sigma_swapped.txt"}
+SINE_CYCLES = 409
+SINE_POINTS = 4096
+# the full-scale sine of the specification, half a dB below clipping as the tester's -1 to 0 dBFS allows
+SINE_DBFS = -0.5
+
+
+def build(folder, top, sources):
+    program = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(program), "-s", top, *[str(ROOT / source) for source in sources]]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog could not build {top}: {done.stderr.strip() or done.stdout.strip()}")
+    return program
+
+
+def simulate_model(folder, program, name, arguments):
+    """One vvp run; a $fatal, a crash or an error line stops the bench."""
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, timeout=900)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^(fatal|error)\b", text):
+        raise BenchError(f"the model run {name} failed (exit status {done.returncode}); see {log}")
+    return {key.lower(): float(value) for key, value in VALUE.findall(text)}
+
+
+def model_gain_errors(folder, parameters, transistor):
+    """Interstage gain error of the model half in each mode, at the transistor run's own inputs."""
+    inputs, _, modes, _ = transistor
+    quiet = dict(parameters, noise_uvrms=0.0)
+    write_parameters(folder / "params_quiet.txt", quiet)
+    (folder / "gain_inputs.txt").write_text("".join(f"{vin:.9f} {int(mode)}\n" for vin, mode in zip(inputs, modes)))
+    program = build(folder, "gain_bench", ["model/half.sv", "model/gain_bench.sv"])
+    simulate_model(folder, program, "model_gain", [f"+params={folder / 'params_quiet.txt'}",
+                   f"+errors={ROOT / 'tests/cases/errors_none.txt'}", f"+inputs={folder / 'gain_inputs.txt'}",
+                   f"+residues={folder / 'gain_residues.txt'}"])
+    rows = np.loadtxt(folder / "gain_residues.txt", ndmin=2)
+    if rows.shape != (len(inputs), 4):
+        raise BenchError("the model's gain run wrote the wrong number of residues")
+    dac_codes = np.array([codes.dac_code(int(count), bool(mode)) for mode, count in rows[:, 1:3]])
+    gains = {}
+    for shifted, name in ((False, "plain"), (True, "shifted")):
+        chosen = rows[:, 1] == int(shifted)
+        gains[name] = full.gain_errors(rows[chosen, 0], dac_codes[chosen], rows[chosen, 3], parameters["vref_v"])[0]
+    return gains
+
+
+def read_record(path):
+    """The model's conversion record as named columns."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    names = None
+    rows = []
+    for line in lines:
+        if line.startswith("#"):
+            words = line[1:].split()
+            if "corrected_lsb" in words:
+                names = words
+            continue
+        if line.strip():
+            rows.append(line.split())
+    if names is None or not rows:
+        raise BenchError(f"{path} holds no conversions under a header line")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise BenchError(f"{path}: a conversion line is garbled") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path}: lines of other lengths than the header")
+    return dict(zip(names, data.T))
+
+
+def trim_run(folder, program, name, parameters_path, errors_path):
+    """Before-trim block, trim and after-trim block of the production sine with one error pattern."""
+    record = folder / f"record_{name}.txt"
+    values = simulate_model(folder, program, f"model_{name}", [
+        f"+params={parameters_path}", f"+errors={ROOT / errors_path}", f"+input={folder / 'sine.txt'}",
+        f"+record={record}", f"+before={SINE_POINTS}", f"+after={SINE_POINTS}", "+mode_a=0", "+mode_b=1"])
+    columns = read_record(record)
+    corrected = columns["corrected_lsb"]
+    if corrected.size < 2 * SINE_POINTS:
+        raise BenchError(f"the {name} record is short")
+    before, after = corrected[:SINE_POINTS], corrected[-SINE_POINTS:]
+    figures = {
+        "sndr_before_db": spectrum.sndr_db(before, SINE_CYCLES), "sfdr_before_db": spectrum.sfdr_db(before, SINE_CYCLES),
+        "sndr_db": spectrum.sndr_db(after, SINE_CYCLES), "sfdr_db": spectrum.sfdr_db(after, SINE_CYCLES),
+        "trim_conversions": values["trim_conversions"], "trim_error": values["trim_error"],
+        "trim_done": values["trim_done"], "clipped_words": values["clipped_words"],
+    }
+    return figures
+
+
+def model_runs(folder, parameters, transistor_gains, transistor):
+    """The model's gain against the transistors', then a trim and a sine with each error pattern."""
+    figures = {}
+    model_gains = model_gain_errors(folder, parameters, transistor)
+    for name in ("plain", "shifted"):
+        figures[f"model_gain_error_{name}_pct"] = 100 * model_gains[name]
+    figures["gain_error_pct"] = max(100 * abs(model_gains[name] - transistor_gains[name]) for name in model_gains)
+
+    sine.write(folder / "sine.txt", SINE_CYCLES, SINE_POINTS, SINE_DBFS)
+    program = build(folder, "haysplit_model", [*MODEL_SOURCES, "model/haysplit_model.sv"])
+    runs = {name: trim_run(folder, program, name, folder / "params.txt", path) for name, path in PATTERNS.items()}
+    for name, run in runs.items():
+        figures.update({f"{name}_{key}": value for key, value in run.items()})
+    figures["sndr_db"] = min(run["sndr_db"] for run in runs.values())
+    figures["sfdr_db"] = min(run["sfdr_db"] for run in runs.values())
+    figures["sndr_before_db"] = min(run["sndr_before_db"] for run in runs.values())
+    figures["sfdr_before_db"] = min(run["sfdr_before_db"] for run in runs.values())
+    figures["trim_conversions"] = max(run["trim_conversions"] for run in runs.values())
+    figures["clipped_words"] = max(run["clipped_words"] for run in runs.values())
+    # a trim that ends in trim_error leaves the old coefficients, so its SNDR is no trim's
+    if any(run["trim_error"] or not run["trim_done"] for run in runs.values()):
+        figures["sndr_db"] = figures["sfdr_db"] = 0.0
+    return figures
+
+
+def write_parameters(path, parameters):
+    lines = ["# block parameters of one corner, written by the model bench (haysplit.model_bench)"]
+    for key, value in parameters.items():
+        text = " ".join(f"{item:.6g}" for item in value) if isinstance(value, (list, tuple)) else f"{value:.6g}"
+        lines.append(f"{key} {text}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def block_parameters(corner):
+    """Every block run of the corner, and the model's parameters taken from them."""
+    figures = {}
+    caps = array_capacitors(corner)
+    gains = ota_gain(corner)
+    noise_values = noise(corner)
+    offset = ota_offset(corner)
+    tau_ns, loop = loop_time_constant(corner)
+    plain, shifted = thresholds(corner)
+    vref, transistor_gains, transistor = transistor_half(corner)
+    ctot = noise_values["summing_node_ff"]
+    parameters = {
+        "vref_v": vref,
+        "cf_ff": caps["cf"], "c1_ff": caps["c1"], "c2_ff": caps["c2"], "c3_ff": caps["c3"], "cq_ff": caps["cq"],
+        "cp_ff": ctot - sum(caps.values()),
+        "tau_ns": tau_ns, "amplify_ns": 40.0,
+        "noise_uvrms": noise_values["half_uvrms"],
+        "ota_sigma_mv": offset["ota_sigma_mv"],
+        "gain_db": gains,
+        "thresholds_plain_mv": plain,
+        "thresholds_shifted_mv": shifted,
+    }
+    figures.update({f"transistor_gain_error_{name}_pct": 100 * value for name, value in transistor_gains.items()})
+    figures.update(offset)
+    figures["summing_node_ff"] = ctot
+    figures["phase_margin_deg"] = loop["phase_margin_deg"]
+    return parameters, figures, transistor_gains, transistor
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks-only", action="store_true", help="stop after the block runs and the parameters")
+    options = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = Corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, os.environ["SIGNOFF_VDD"])
+        parameters, figures, transistor_gains, transistor = block_parameters(corner)
+        write_parameters(folder / "params.txt", parameters)
+        if not options.blocks_only:
+            figures.update(model_runs(folder, parameters, transistor_gains, transistor))
+    except KeyError as missing:
+        print(f"error: the model bench needs {missing} from signoff", file=sys.stderr)
+        return 1
+    except (BenchError, waveform.WaveformError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for key, value in {**parameters, **figures}.items():
+        if isinstance(value, list):
+            for index, item in enumerate(value):
+                print(f"{key}_{index} = {item:.6g}")
+        else:
+            print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
