@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 # KLayout's Python, which reads the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout picture test full bench signoff crossed plots pending clean
+.PHONY: all netlists layout picture test full bench signoff crossed plots model pending clean
 
 all: netlists
 
@@ -68,6 +68,28 @@ plots:
 	python3 -m pip install -q -e '.[plot]'
 	python3 -m haysplit.plots --full build/signoff/haysplit/spec/full/tt/full.dat \
 		--settling build/signoff/haysplit/spec/settling/tt_temp_0/settling.dat --out doc
+
+# the real-number model on one input record and error pattern, at the nominal parameters unless
+# PARAMS is given; MODEL_ARGS passes +before=N, +after=N, +mode_a=, +mode_b= or +seed=
+PARAMS ?= tests/cases/params_typical.txt
+ERRORS ?= tests/cases/errors_three_sigma.txt
+INPUT ?= build/model/sine.txt
+CYCLES ?= 409
+MODEL_ARGS ?=
+MODEL_SOURCES := model/half.sv model/backend.sv model/haysplit_model.sv rtl/trim_engine.sv
+
+build/model/haysplit_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+build/model/sine.txt: haysplit/sine.py
+	@mkdir -p build/model
+	python3 -m haysplit.sine --cycles $(CYCLES) --points 4096 --dbfs -0.5 --out $@
+
+model: build/model/haysplit_model $(INPUT)
+	vvp -n build/model/haysplit_model +params=$(PARAMS) +errors=$(ERRORS) +input=$(INPUT) \
+		+record=build/model/record.txt $(MODEL_ARGS)
+	python3 -m haysplit.spectrum build/model/record.txt --cycles $(CYCLES)
 
 pending:
 	@cat signoff/pending
