@@ -19,11 +19,13 @@ still moves the range, but it is not summed. The first pass then only learns the
 sums start once the sine comes back. A floating-point replay of the sorting on the recorded trim
 conversions (not the RTL) gave these results with that rule:
 
-| pattern | smallest spread of half a | conversions until every sub-cell is full | SNDR after, replayed |
-|---|---|---|---|
-| errors_three_sigma | 17.4 LSB | 1328 | 62.3 dB |
-| errors_three_sigma_swapped | 14.1 LSB | 1163 | 61.8 dB |
-| errors_none | 26.0 LSB | 938 | 62.2 dB |
+| pattern | smallest spread of half a | conversions until every sub-cell is full | SNDR after | SFDR after |
+|---|---|---|---|---|
+| errors_three_sigma | 17.4 LSB | 1328 | 62.3 dB | 77.8 dB |
+| errors_three_sigma_swapped | 17.3 LSB | 1163 | 61.8 dB | 72.3 dB |
+| errors_none | 26.0 LSB | 938 | 62.2 dB | 79.3 dB |
 
-The same replay without the rule reproduced the engine's failures (spreads of -7.4, -6.4 and
-1.3 LSB). The rule is not yet in the engine.
+The same replay without the rule reproduced the spreads that the engine met (-7.4, -6.4 and
+1.3 LSB). Note that a negative spread of 7 LSB still gave a usable ratio in the replay (62.2 and
+61.9 dB), while the spread of 1.3 LSB gave 55.3 dB, so rejecting a spread at or below zero does
+not catch the harmful case. The rule is not yet in the engine.
