@@ -93,7 +93,9 @@ module trim_engine #(parameter int LATENCY = 4) (
   logic [3:0] region;
   logic signed [8:0] plain, low_new, high_new, middle;
   logic signed [9:0] span;
-  logic upper;
+  logic signed [9:0] shift;
+  logic signed [8:0] split_now;
+  logic restart, upper;
   logic [4:0] target;
 
   logic signed [13:0] sum_a [SUBCELLS];
@@ -101,6 +103,7 @@ module trim_engine #(parameter int LATENCY = 4) (
   logic [3:0] filled [SUBCELLS];
   logic signed [8:0] lowest [CELLS];
   logic signed [8:0] highest [CELLS];
+  logic signed [8:0] split [CELLS];
   logic [CELLS-1:0] seen;
   logic all_full;
 
@@ -114,7 +117,14 @@ module trim_engine #(parameter int LATENCY = 4) (
   assign high_new = seen[region] && highest[region] > plain ? highest[region] : plain;
   assign span = 10'(low_new) + 10'(high_new);
   assign middle = 9'(span >>> 1);
-  assign upper = plain > middle;
+
+  // A cell starts its sums afresh whenever the middle of its range leaves the split they were
+  // sorted by, because a locked sine drifts slowly through a cell and the first samples would
+  // otherwise all land on one side of a split that is still moving.
+  assign shift = 10'(middle) - 10'(split[region]);
+  assign restart = !seen[region] || shift > 10'sd2 || shift < -10'sd2;
+  assign split_now = restart ? middle : split[region];
+  assign upper = plain > split_now;
   assign target = {region, upper};
 
   always_comb begin
@@ -456,7 +466,13 @@ module trim_engine #(parameter int LATENCY = 4) (
       seen[region] <= 1'b1;
       lowest[region] <= low_new;
       highest[region] <= high_new;
-      if (filled[target] != 4'(SAMPLES)) begin
+      split[region] <= split_now;
+      if (restart) begin
+        filled[{region, !upper}] <= '0;
+        filled[target] <= 4'd1;
+        sum_a[target] <= 14'(word_a);
+        sum_b[target] <= 14'(word_b);
+      end else if (filled[target] != 4'(SAMPLES)) begin
         filled[target] <= filled[target] + 4'd1;
         sum_a[target] <= (filled[target] == 0 ? 14'sd0 : sum_a[target]) + 14'(word_a);
         sum_b[target] <= (filled[target] == 0 ? 14'sd0 : sum_b[target]) + 14'(word_b);
