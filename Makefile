@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 # KLayout's Python, which reads the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout picture test full bench signoff crossed plots model pending clean
+.PHONY: all netlists layout picture test full bench signoff crossed plots model engine pending clean
 
 all: netlists
 
@@ -90,6 +90,10 @@ model: build/model/haysplit_model $(INPUT)
 	vvp -n build/model/haysplit_model +params=$(PARAMS) +errors=$(ERRORS) +input=$(INPUT) \
 		+record=build/model/record.txt $(MODEL_ARGS)
 	python3 -m haysplit.spectrum build/model/record.txt --cycles $(CYCLES)
+
+# the trim engine's bench against the estimator, and its reset test, both in Icarus
+engine:
+	python3 -m haysplit.engine_bench build/engine
 
 pending:
 	@cat signoff/pending

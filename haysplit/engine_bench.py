@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES_DIR = os.path.join(ROOT, "tests", "cases")
 MODEL_SOURCES = ["model/half.sv", "model/backend.sv", "rtl/trim_engine.sv", "rtl/tb/record_tb.sv"]
 REPLAY_SOURCES = ["rtl/trim_engine.sv", "rtl/tb/engine_tb.sv"]
+RESET_SOURCES = ["rtl/trim_engine.sv", "rtl/tb/reset_tb.sv"]
 RUN_LIMIT_S = 600
 
 CYCLES = 409
@@ -147,6 +148,18 @@ def build(outdir):
     return model, replay
 
 
+def reset_test(outdir):
+    """Output bits still unknown after reset, from the reset bench."""
+    bench = os.path.join(outdir, "reset_tb.vvp")
+    run(["iverilog", "-g2012", "-o", bench] + RESET_SOURCES, "building the reset bench")
+    printed = run(["vvp", "-n", bench], "reset bench")
+    for line in printed.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "unknown_outputs" and fields[1] == "=" and fields[2].isdigit():
+            return int(fields[2])
+    raise BenchError(f"the reset bench printed no unknown_outputs:\n{printed}")
+
+
 def read_replay(path):
     """Lines of the replay bench: label, conversion, flags, slope and the 14 offsets."""
     lines = []
@@ -236,10 +249,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("outdir")
     parser.add_argument("--only", nargs="*", help="case names to run")
+    parser.add_argument("--reset-only", action="store_true", help="run the reset test alone")
     options = parser.parse_args(argv)
     os.makedirs(options.outdir, exist_ok=True)
     outdir = os.path.abspath(options.outdir)
     try:
+        unknown = reset_test(outdir)
+        if options.reset_only:
+            print(f"unknown_outputs = {unknown}")
+            return 0
         model, replay = build(outdir)
         selected = [case for case in cases() if not options.only or case.name in options.only]
         if not selected:
@@ -256,6 +274,7 @@ def main(argv=None):
         for reason in result["misses"]:
             print(f"listed miss: case {name} {reason}")
         misses += bool(result["misses"])
+    print(f"unknown_outputs = {unknown}")
     print(f"cases = {len(results)}")
     print(f"listed_misses = {misses}")
     print(f"mismatches = {sum(result['mismatches'] for result in results.values())}")
