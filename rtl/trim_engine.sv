@@ -1,9 +1,9 @@
-// Trim engine of the split first stage. It delays each conversion's codes and modes by LATENCY to
-// meet the backend words, rebuilds both halves' words, and sums exactly ten samples into each of
-// 26 sub-cells, two per cell of the interleaved thresholds, split at the middle of the plain half's
-// running residue range in that cell. Once every sub-cell is full, one shared sequential divider
-// and multiplier turn the sums into the slope ratio b/a and seven offsets per half, which are
-// written together with trim_done; on any error the previous coefficients stay.
+// Trim engine of the split first stage. Codes and mode bits wait LATENCY conversions for their
+// backend words, and every conversion adds D_a and D_b to one of 26 sub-cells, the lower or upper
+// half of its cell by the plain half's word against the middle of that word's running range.
+// Once each sub-cell holds ten samples, one sequential divider and multiplier turn the sums into
+// the slope ratio b/a and seven offsets per half, written at once with trim_done, and an error
+// keeps the previous coefficients.
 module trim_engine #(parameter int LATENCY = 4) (
   input  logic clk, rst_n, trim_start,
   input  logic [5:0] code_a, code_b,
@@ -153,7 +153,7 @@ module trim_engine #(parameter int LATENCY = 4) (
   logic [15:0] multiplier;
   logic [14:0] multiplicand;
 
-  // Sub-region read port, shared by sorting and arithmetic
+  // Sub-cell read port, shared by sorting and arithmetic
 
   logic [4:0] pick;
   logic signed [13:0] pick_a, pick_b;
@@ -456,7 +456,7 @@ module trim_engine #(parameter int LATENCY = 4) (
     endcase
   end
 
-  // Sub-region store
+  // Sub-cell store
 
   always_ff @(posedge clk) begin
     if (start) begin
