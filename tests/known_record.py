@@ -6,6 +6,7 @@ import random
 VREF = 0.5
 PLAIN_MV = [-312.5, -187.5, -62.5, 62.5, 187.5, 312.5]
 SHIFTED_MV = [-250, -125, 0, 125, 250, 375]
+START = 100
 
 
 def dac_code(count, shifted):
@@ -20,7 +21,7 @@ def known_offsets(dac_errors):
 
 
 def write(path, modes=(0, 1), gains=(1.0, 1.0), dac_errors=([0] * 7, [0] * 7), conversions=3000,
-          start=100, dbfs=-0.5, noise_v=0.3e-3, seed=1):
+          start=START, dbfs=-0.5, noise_v=0.3e-3, seed=1):
     generator = random.Random(seed)
     amplitude = VREF * 10 ** (dbfs / 20)
     with open(path, "w") as handle:
