@@ -32,3 +32,14 @@ jump inherits that times the 64 LSB between neighbouring cell means. On the idea
 0.3 mV of input noise (the estimator's tests), the outer offsets land up to 1.9 LSB from the known
 answer, while the middle ones are within 0.6 LSB. Summing the spreads of all cells before dividing
 gave no better result (1.8 LSB), so the engine keeps the mean of the m_j as the plan has it.
+
+With the restart, the smallest spread of D_a between a cell's sub-cells (mean of ten samples)
+was 17.7 to 24.0 LSB in the engine bench's cases and 7.4 to 8.4 LSB in its harsh ff cases, whose
+outer cells are 24 mV narrower. The model's own trim run (`make model` with the parameters at
+typical and a -0.5 dBFS sine, 2026-12-20) then finished with every pattern:
+
+| pattern | trim conversions | slope | SNDR before, after | SFDR before, after |
+|---|---|---|---|---|
+| no errors | 1203 | 0.9996 | 62.24, 62.34 dB | 76.83, 79.71 dB |
+| three-sigma | 1603 | 1.0094 | 60.57, 62.41 dB | 68.57, 79.02 dB |
+| three-sigma swapped | 1428 | 0.9917 | 60.26, 62.32 dB | 69.00, 76.80 dB |
