@@ -93,7 +93,7 @@ a trim at the first edge.
 
 The tester applies the sine locked to clk at 409/4096 of its frequency (about 0.999 MHz at
 10 MHz), from -1 to 0 dBFS, with the halves in opposite modes. It raises trim_start, waits for
-trim_done, and stores the offsets and the slope if trim_error is low. A trim takes 1400 to 2400
+trim_done, and stores the offsets and the slope if trim_error is low. A trim takes 1230 to 2363
 conversions in the bench below, 269 of them arithmetic. A sine at exactly 1.000 MHz repeats the same
 ten sample voltages every period, so most sub-cells never fill and the part ends in trim_error
 after 65536 conversions. An unlocked source near 1 MHz sweeps the gaps only at its frequency
