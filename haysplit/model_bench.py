@@ -184,14 +184,10 @@ def amplify_deck_head(path):
     return body[:body.lower().index(".control")]
 
 
-def ota_offset(corner):
-    """Input-referred sigma of the OTA's offset, mV, from the input pair and the first-stage loads.
-
-    Pelgrom on each side's summed gate area, the loads referred to the input through their gm
-    over the input pair's, both taken at the amplify phase's operating point at mid swing.
-    """
+def ota_devices(cells):
+    """The OTA's input pair by gate and its first-stage loads by drain: {net: [(name, area, kind)]}."""
     pair, loads = {}, {}
-    for line in subcircuit(corner.cells, "ota")[1:]:
+    for line in subcircuit(cells, "ota")[1:]:
         words = line.split()
         if len(words) < 6 or words[0][0] not in "xX":
             continue
@@ -205,6 +201,23 @@ def ota_offset(corner):
             loads.setdefault(source if drain == "vdd" else drain, []).append((name, area, "pmos"))
     if len(pair) != 2 or len(loads) != 2:
         raise BenchError(f"the OTA's input pair or first-stage loads were not found ({len(pair)} and {len(loads)} sides)")
+    return pair, loads
+
+
+def offset_sigma(pair_area, load_area, gm_ratio):
+    """Pelgrom sigma at the OTA's input, mV, from one side's gate areas in um2 and gm_load/gm_pair."""
+    pair = math.sqrt(2) * AVT_NMOS / math.sqrt(pair_area)
+    load = math.sqrt(2) * AVT_PMOS / math.sqrt(load_area)
+    return math.hypot(pair, gm_ratio * load)
+
+
+def ota_offset(corner):
+    """Input-referred sigma of the OTA's offset from the input pair and the first-stage loads.
+
+    The loads are referred to the input through their gm over the input pair's, both taken at the
+    amplify phase's operating point at mid swing. Cascodes and the second stage are left out.
+    """
+    pair, loads = ota_devices(corner.cells)
     devices = [device for side in (*pair.values(), *loads.values()) for device in side]
     lines = [amplify_deck_head(BENCHES / "ota_gain.sp"), ".control", "set num_threads=1", "op"]
     for name, _, kind in devices:
@@ -216,10 +229,7 @@ def ota_offset(corner):
     gm_load = sum(values[f"gm_{name}"] for side in loads.values() for name, *_ in side) / 2
     area_pair = min(sum(area for _, area, _ in side) for side in pair.values())
     area_load = min(sum(area for _, area, _ in side) for side in loads.values())
-    sigma_pair = math.sqrt(2) * AVT_NMOS / math.sqrt(area_pair)
-    sigma_load = math.sqrt(2) * AVT_PMOS / math.sqrt(area_load)
-    return {"ota_sigma_mv": math.hypot(sigma_pair, gm_load / gm_pair * sigma_load),
-            "ota_pair_sigma_mv": sigma_pair, "ota_load_sigma_mv": sigma_load,
+    return {"ota_sigma_mv": offset_sigma(area_pair, area_load, gm_load / gm_pair),
             "ota_load_gm_ratio": gm_load / gm_pair, "ota_pair_um2": area_pair, "ota_load_um2": area_load}
 
 
@@ -321,42 +331,17 @@ def model_gain_errors(folder, parameters, transistor):
     return gains
 
 
-def read_record(path):
-    """The model's conversion record as named columns."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    names = None
-    rows = []
-    for line in lines:
-        if line.startswith("#"):
-            words = line[1:].split()
-            if "corrected_lsb" in words:
-                names = words
-            continue
-        if line.strip():
-            rows.append(line.split())
-    if names is None or not rows:
-        raise BenchError(f"{path} holds no conversions under a header line")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise BenchError(f"{path}: a conversion line is garbled") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise BenchError(f"{path}: lines of other lengths than the header")
-    return dict(zip(names, data.T))
-
-
 def trim_run(folder, program, name, parameters_path, errors_path):
     """Before-trim block, trim and after-trim block of the production sine with one error pattern."""
     record = folder / f"record_{name}.txt"
     values = simulate_model(folder, program, f"model_{name}", [
         f"+params={parameters_path}", f"+errors={ROOT / errors_path}", f"+input={folder / 'sine.txt'}",
         f"+record={record}", f"+before={SINE_POINTS}", f"+after={SINE_POINTS}", "+mode_a=0", "+mode_b=1"])
-    columns = read_record(record)
-    corrected = columns["corrected_lsb"]
-    if corrected.size < 2 * SINE_POINTS:
-        raise BenchError(f"the {name} record is short")
-    before, after = corrected[:SINE_POINTS], corrected[-SINE_POINTS:]
+    phases = spectrum.read_record(record)
+    column = spectrum.RECORD_COLUMNS.index("corrected_lsb")
+    if any(phase not in phases or len(phases[phase]) != SINE_POINTS for phase in ("before", "after")):
+        raise BenchError(f"the {name} record lacks a whole block before or after the trim")
+    before, after = phases["before"][:, column], phases["after"][:, column]
     figures = {
         "sndr_before_db": spectrum.sndr_db(before, SINE_CYCLES), "sfdr_before_db": spectrum.sfdr_db(before, SINE_CYCLES),
         "sndr_db": spectrum.sndr_db(after, SINE_CYCLES), "sfdr_db": spectrum.sfdr_db(after, SINE_CYCLES),
@@ -374,7 +359,8 @@ def model_runs(folder, parameters, transistor_gains, transistor):
         figures[f"model_gain_error_{name}_pct"] = 100 * model_gains[name]
     figures["gain_error_pct"] = max(100 * abs(model_gains[name] - transistor_gains[name]) for name in model_gains)
 
-    sine.write(folder / "sine.txt", SINE_CYCLES, SINE_POINTS, SINE_DBFS)
+    samples = sine.sine(SINE_CYCLES, SINE_POINTS, SINE_DBFS)
+    (folder / "sine.txt").write_text("".join(f"{value:.9f}\n" for value in samples))
     program = build(folder, "haysplit_model", [*MODEL_SOURCES, "model/haysplit_model.sv"])
     runs = {name: trim_run(folder, program, name, folder / "params.txt", path) for name, path in PATTERNS.items()}
     for name, run in runs.items():
