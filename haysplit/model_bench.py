@@ -233,12 +233,52 @@ def ota_offset(corner):
             "ota_load_gm_ratio": gm_load / gm_pair, "ota_pair_um2": area_pair, "ota_load_um2": area_load}
 
 
+GAIN_TARGETS = (-0.6, -0.3, 0.0, 0.3, 0.6)
+SEED_TEMPERATURE = 27
+
+
+def seeded_nodes(path):
+    """A .nodeset line from a solution printed by 'print all', node voltages only."""
+    nodes = []
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals or "#" in name or not re.fullmatch(r"[\w.]+", name):
+            continue
+        nodes.append(f"v({name})={float(value):.6g}")
+    if len(nodes) < 20:
+        raise BenchError(f"{path} holds no operating point")
+    return ".nodeset " + " ".join(nodes)
+
+
 def ota_gain(corner):
-    values = corner.simulate("gain", deck_body(BENCHES / "ota_gain.sp"))
-    names = ["gain_db_minus_0p6", "gain_db_minus_0p3", "gain_db_zero", "gain_db_plus_0p3", "gain_db_plus_0p6"]
-    if values.get("min_gain_db", 0) <= 0:
-        raise BenchError("the gain run's operating point missed its target, so its gains are void")
-    return [values[name] for name in names]
+    """OTA gain in dB at each output of GAIN_TARGETS, with the amplify loop closed at DC.
+
+    The operating point at 0 C of the slow corner can fail every continuation method from the
+    gain bench's partial seed. We solve each point at 27 C first, where it converges, and start
+    the corner's own solution from that whole operating point.
+    """
+    head = amplify_deck_head(BENCHES / "ota_gain.sp")
+    lines = [head, f".temp {SEED_TEMPERATURE}", ".control", "set num_threads=1"]
+    for index, target in enumerate(GAIN_TARGETS):
+        lines += [f"alterparam vod = {target}", "reset", "op", f"print all > seed{index}.txt"]
+    corner.simulate("gain_seed", "\n".join(lines + [".endc"]))
+
+    gains, misses = [], []
+    for index, target in enumerate(GAIN_TARGETS):
+        body = re.sub(r"(?m)^\.param vod=.*$", f".param vod={target}", head)
+        body = re.sub(r"(?m)^\.nodeset .*$", seeded_nodes(corner.folder / f"seed{index}.txt"), body)
+        values = corner.simulate(f"gain{index}", "\n".join([body, ".control", "set num_threads=1", "op",
+            "let vd = v(outp) - v(outn)", "let vc = (v(outp) + v(outn))/2", "print vd vc",
+            "alter @vrefp[acmag] = 0", "alter @vfp[acmag] = 0.5", "alter @vfn[acmag] = 0.5",
+            "alter @vfn[acphase] = 180", "ac lin 1 1k 1k",
+            "let gain = db(mag((v(outp) - v(outn)) / (v(topn) - v(topp))))", "print gain", ".endc"]))
+        gains.append(values["gain"])
+        misses.append(max(abs(values["vd"] - target), abs(values["vc"] - 0.6)))
+    # an output more than 10 mV from its target leaves the gain of another operating point
+    if max(misses) > 0.010:
+        raise BenchError(f"a gain point landed {1e3 * max(misses):.1f} mV from its target output")
+    return gains
 
 
 def noise(corner):
