@@ -264,7 +264,7 @@ def ota_gain(corner):
         lines += [f"alterparam vod = {target}", "reset", "op", f"print all > seed{index}.txt"]
     corner.simulate("gain_seed", "\n".join(lines + [".endc"]))
 
-    gains, misses = [], []
+    outputs, gains, common = [], [], []
     for index, target in enumerate(GAIN_TARGETS):
         body = re.sub(r"(?m)^\.param vod=.*$", f".param vod={target}", head)
         body = re.sub(r"(?m)^\.nodeset .*$", seeded_nodes(corner.folder / f"seed{index}.txt"), body)
@@ -273,12 +273,37 @@ def ota_gain(corner):
             "alter @vrefp[acmag] = 0", "alter @vfp[acmag] = 0.5", "alter @vfn[acmag] = 0.5",
             "alter @vfn[acphase] = 180", "ac lin 1 1k 1k",
             "let gain = db(mag((v(outp) - v(outn)) / (v(topn) - v(topp))))", "print gain", ".endc"]))
+        outputs.append(values["vd"])
         gains.append(values["gain"])
-        misses.append(max(abs(values["vd"] - target), abs(values["vc"] - 0.6)))
-    # an output more than 10 mV from its target leaves the gain of another operating point
-    if max(misses) > 0.010:
-        raise BenchError(f"a gain point landed {1e3 * max(misses):.1f} mV from its target output")
-    return gains
+        common.append(values["vc"])
+    return gain_curve(outputs, gains, common)
+
+
+def gain_curve(outputs, gains, common):
+    """Gains in dB on the grid GAIN_TARGETS from the outputs where the loop really held them.
+
+    A low-gain OTA holds its output a few mV short of the bench's target, so each gain is placed
+    at its own output and the curve is read at the grid, straight on past the outermost points.
+    An output far from its target or a common mode off VCM is another operating point, which voids
+    the curve.
+    """
+    outputs, gains = np.asarray(outputs, dtype=float), np.asarray(gains, dtype=float)
+    misses = np.abs(outputs - np.asarray(GAIN_TARGETS))
+    if misses.max() > 0.1 or max(abs(value - 0.6) for value in common) > 0.010:
+        raise BenchError(f"a gain point landed {1e3 * misses.max():.1f} mV from its target output or off VCM")
+    if np.any(np.diff(outputs) <= 0):
+        raise BenchError("the gain points' outputs do not rise with their targets")
+    curve = []
+    for target in GAIN_TARGETS:
+        if target < outputs[0]:
+            slope = (gains[1] - gains[0]) / (outputs[1] - outputs[0])
+            curve.append(gains[0] + slope * (target - outputs[0]))
+        elif target > outputs[-1]:
+            slope = (gains[-1] - gains[-2]) / (outputs[-1] - outputs[-2])
+            curve.append(gains[-1] + slope * (target - outputs[-1]))
+        else:
+            curve.append(float(np.interp(target, outputs, gains)))
+    return curve
 
 
 def noise(corner):

@@ -97,3 +97,24 @@ def test_offset_sigma_is_pelgrom_of_pair_and_loads():
 def test_ota_devices_fail_when_a_side_is_missing():
     with pytest.raises(model_bench.BenchError):
         model_bench.ota_devices(OTA.replace("inn", "inx"))
+
+
+def test_gain_curve_reads_the_grid_at_the_held_outputs():
+    # a V-shaped curve, 70 dB at zero and 64 dB at +-0.6 V, held 50 mV short at the ends
+    outputs = [-0.55, -0.3, 0.0, 0.3, 0.55]
+    gains = [64.5, 67.0, 70.0, 67.0, 64.5]
+    curve = model_bench.gain_curve(outputs, gains, [0.6] * 5)
+    assert curve[2] == pytest.approx(70.0)
+    assert curve[0] == pytest.approx(64.0)
+    assert curve[4] == pytest.approx(64.0)
+    # unequal ends in both orders stay where they were measured
+    lopsided = model_bench.gain_curve([-0.6, -0.3, 0.0, 0.3, 0.6], [60, 66, 70, 68, 65], [0.6] * 5)
+    assert lopsided == pytest.approx([60, 66, 70, 68, 65])
+    assert model_bench.gain_curve([-0.6, -0.3, 0.0, 0.3, 0.6], [65, 68, 70, 66, 60], [0.6] * 5)[4] == pytest.approx(60)
+
+
+def test_gain_curve_refuses_another_operating_point():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.gain_curve([-0.6, -0.3, 0.0, 0.3, 0.4], [60, 66, 70, 66, 60], [0.6] * 5)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.gain_curve([-0.6, -0.3, 0.0, 0.3, 0.6], [60, 66, 70, 66, 60], [0.6, 0.6, 0.63, 0.6, 0.6])
