@@ -36,7 +36,8 @@ class BenchError(RuntimeError):
 class Corner:
     """Where the block runs take their models and cells from, and where they run."""
 
-    def __init__(self, header, netlist, folder, vdd):
+    def __init__(self, header, netlist, folder, vdd, temperature=27):
+        self.temperature = float(temperature)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
@@ -255,11 +256,13 @@ def ota_gain(corner):
     """OTA gain in dB at each output of GAIN_TARGETS, with the amplify loop closed at DC.
 
     The operating point at 0 C of the slow corner can fail every continuation method from the
-    gain bench's partial seed. We solve each point at 27 C first, where it converges, and start
-    the corner's own solution from that whole operating point.
+    gain bench's partial seed, while warm ones converge (the fast corner at 27 C did not). We solve
+    each point at 27 C or the corner's own temperature, whichever is warmer, and start the corner's
+    own solution from that whole operating point.
     """
     head = amplify_deck_head(BENCHES / "ota_gain.sp")
-    lines = [head, f".temp {SEED_TEMPERATURE}", ".control", "set num_threads=1"]
+    seed = max(SEED_TEMPERATURE, corner.temperature)
+    lines = [head, f".temp {seed:g}", ".control", "set num_threads=1"]
     for index, target in enumerate(GAIN_TARGETS):
         lines += [f"alterparam vod = {target}", "reset", "op", f"print all > seed{index}.txt"]
     corner.simulate("gain_seed", "\n".join(lines + [".endc"]))
@@ -297,10 +300,10 @@ def gain_curve(outputs, gains, common):
     for target in GAIN_TARGETS:
         if target < outputs[0]:
             slope = (gains[1] - gains[0]) / (outputs[1] - outputs[0])
-            curve.append(gains[0] + slope * (target - outputs[0]))
+            curve.append(float(gains[0] + slope * (target - outputs[0])))
         elif target > outputs[-1]:
             slope = (gains[-1] - gains[-2]) / (outputs[-1] - outputs[-2])
-            curve.append(gains[-1] + slope * (target - outputs[-1]))
+            curve.append(float(gains[-1] + slope * (target - outputs[-1])))
         else:
             curve.append(float(np.interp(target, outputs, gains)))
     return curve
@@ -485,7 +488,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        corner = Corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, os.environ["SIGNOFF_VDD"])
+        corner = Corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, os.environ["SIGNOFF_VDD"],
+                        os.environ["SIGNOFF_TEMP"])
         parameters, figures, transistor_gains, transistor = block_parameters(corner)
         write_parameters(folder / "params.txt", parameters)
         if not options.blocks_only:
