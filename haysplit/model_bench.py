@@ -235,7 +235,15 @@ def ota_offset(corner):
 
 
 GAIN_TARGETS = (-0.6, -0.3, 0.0, 0.3, 0.6)
-SEED_TEMPERATURE = 27
+SEED_TEMPERATURES = (27, 70)
+# Source stepping took over ten minutes at the slow corner before it gave up, so an attempt
+# goes from gmin stepping straight to the transient fallback, whose success still voids it.
+QUICK_OP = "optran 1 1 0 100n 10u 0"
+GAIN_CONTROL = [".control", "set num_threads=1", QUICK_OP, "op",
+                "let vd = v(outp) - v(outn)", "let vc = (v(outp) + v(outn))/2", "print vd vc",
+                "alter @vrefp[acmag] = 0", "alter @vfp[acmag] = 0.5", "alter @vfn[acmag] = 0.5",
+                "alter @vfn[acphase] = 180", "ac lin 1 1k 1k",
+                "let gain = db(mag((v(outp) - v(outn)) / (v(topn) - v(topp))))", "print gain", ".endc"]
 
 
 def seeded_nodes(path):
@@ -252,33 +260,47 @@ def seeded_nodes(path):
     return ".nodeset " + " ".join(nodes)
 
 
-def ota_gain(corner):
-    """OTA gain in dB at each output of GAIN_TARGETS, with the amplify loop closed at DC.
+def gain_point(corner, index, target):
+    """Output and gain at one point of the sweep, from the first attempt that converges cleanly.
 
-    The operating point at 0 C of the slow corner can fail every continuation method from the
-    gain bench's partial seed, while warm ones converge (the fast corner at 27 C did not). We solve
-    each point at 27 C or the corner's own temperature, whichever is warmer, and start the corner's
-    own solution from that whole operating point.
+    The gain bench's partial seed leaves some operating points unsolved: at 0 C of the slow corner
+    every continuation method of ngspice failed, and at the fast corner 27 C failed where 0 and
+    70 C converged. A cold point is therefore solved at 27 C first, and the corner's solution
+    starts from that whole operating point. A warm one is tried directly first. A failed
+    attempt's log is kept beside the others, and only a clean run gives figures.
     """
-    head = amplify_deck_head(BENCHES / "ota_gain.sp")
-    seed = max(SEED_TEMPERATURE, corner.temperature)
-    lines = [head, f".temp {seed:g}", ".control", "set num_threads=1"]
-    for index, target in enumerate(GAIN_TARGETS):
-        lines += [f"alterparam vod = {target}", "reset", "op", f"print all > seed{index}.txt"]
-    corner.simulate("gain_seed", "\n".join(lines + [".endc"]))
+    head = re.sub(r"(?m)^\.param vod=.*$", f".param vod={target}", amplify_deck_head(BENCHES / "ota_gain.sp"))
+    attempts = [None, *SEED_TEMPERATURES] if corner.temperature >= 27 else [27, None, 70]
+    failures = []
+    for seed in attempts:
+        if seed == corner.temperature:
+            continue
+        try:
+            if seed is None:
+                return corner.simulate(f"gain{index}", "\n".join([head, *GAIN_CONTROL]))
+            corner.simulate(f"gain{index}_seed{seed}", "\n".join(
+                [head, f".temp {seed}", ".control", "set num_threads=1", QUICK_OP, "op",
+                 f"print all > seed{index}_{seed}.txt", ".endc"]))
+            body = re.sub(r"(?m)^\.nodeset .*$", seeded_nodes(corner.folder / f"seed{index}_{seed}.txt"), head)
+            return corner.simulate(f"gain{index}_from{seed}", "\n".join([body, *GAIN_CONTROL]))
+        except BenchError as failure:
+            failures.append(str(failure))
+    raise BenchError(f"no attempt solved the gain point at {target:+.1f} V: {'; '.join(failures)}")
 
-    outputs, gains, common = [], [], []
+
+def gain_points(corner):
+    """Outputs, common modes and gains in dB at each point of GAIN_TARGETS."""
+    outputs, common, gains = [], [], []
     for index, target in enumerate(GAIN_TARGETS):
-        body = re.sub(r"(?m)^\.param vod=.*$", f".param vod={target}", head)
-        body = re.sub(r"(?m)^\.nodeset .*$", seeded_nodes(corner.folder / f"seed{index}.txt"), body)
-        values = corner.simulate(f"gain{index}", "\n".join([body, ".control", "set num_threads=1", "op",
-            "let vd = v(outp) - v(outn)", "let vc = (v(outp) + v(outn))/2", "print vd vc",
-            "alter @vrefp[acmag] = 0", "alter @vfp[acmag] = 0.5", "alter @vfn[acmag] = 0.5",
-            "alter @vfn[acphase] = 180", "ac lin 1 1k 1k",
-            "let gain = db(mag((v(outp) - v(outn)) / (v(topn) - v(topp))))", "print gain", ".endc"]))
+        values = gain_point(corner, index, target)
         outputs.append(values["vd"])
-        gains.append(values["gain"])
         common.append(values["vc"])
+        gains.append(values["gain"])
+    return outputs, common, gains
+
+
+def ota_gain(corner):
+    outputs, common, gains = gain_points(corner)
     return gain_curve(outputs, gains, common)
 
 
