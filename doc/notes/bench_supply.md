@@ -31,6 +31,15 @@ corner and temperature points (`signoff sim signoff/haysplit.toml ota_gain --cor
 | 4 | the CI sweep with ngspice's default gmin of 1e-12 in place of 1e-16 | ss, 0 C stopped at the first point, -0.6 V (ss only, 2026-12-20) |
 | 5 | the CI sweep with the KLU solver | singular-matrix warnings at the first operating point of every run, on the noise nodes of switches that are off; stopped before it finished (tt and ss, 2026-12-20) |
 
-The bench is back as it ran in CI, and the row is on the open list with its best figure. A sweep that falls back to a
-fresh operating point only where the continued one misses its target would combine what worked
-in each try; it has not been written.
+A sixth try, written for the model's own gain run and then used for the row, solves each output
+level in an ngspice run of its own (`haysplit/gain_bench.py`, the bench `ota_gain` as a command).
+A warm point (27 C and above) is solved directly from the bench's partial seed. A cold one is
+solved first at 27 C, and the corner's run starts from that whole operating point as a
+`.nodeset` of every node. Where an attempt fails, the next one is tried (directly, or from 27 C
+or 70 C), and only a run without any gmin, source-stepping or transient fallback gives figures.
+The fast corner needed the fallback: at ff, 27 C one point failed where 0 and 70 C converged,
+and a failed attempt costs about 3 minutes before ngspice gives up. With this the extracted OTA
+met the row at all six points (`signoff sim signoff/haysplit.toml ota_gain --corner tt,ss,ff`,
+2026-12-20): 70.8, 65.9, 69.5, 64.0, 71.3 and 63.1 dB lowest at tt, ss and ff, 0 and 70 C, every
+output within 5.7 mV of its target. The ss, 0 C figure (69.52 dB) equals the one that the voided
+CI run printed.
