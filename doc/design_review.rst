@@ -81,8 +81,9 @@ First review
      - Registered mode bits leave the macro beside the codes (``mode_q``).
        The engine discards LATENCY + 1 conversions after trim_start and
        after any mode change.
-     - ``full`` changes the mode pins in mid-p2. The engine cases are not
-       built yet.
+     - ``full`` changes the mode pins in mid-p2. The bench ``engine`` runs a
+       mode change on the trim_start edge (no mismatch, no trim_error) and one
+       a cycle later (trim_error, the earlier coefficients kept).
    * - R9
      - The comparator budget used the device Avt for the pair, and short
        input devices add dL mismatch.
@@ -96,7 +97,11 @@ First review
      - minor
      - Budget 650 conversions, 1350 with offsets; production sine of -1 to
        0 dBFS.
-     - Not built yet (model and trim engine).
+     - ``model.trim_conversions`` with the three-sigma pattern (1388 to 1678
+       conversions in the model runs at tt, ss and ff, see the model page). The
+       engine case at -1.5 dBFS does not time out, because the running split
+       finishes the trim there; it stays in the bench as a listed miss, and a
+       -3 dBFS case times out.
 
 Second review
 -------------
@@ -130,14 +135,18 @@ the plan as written.
      - major
      - The top cell is split near 410 mV at the input, and the model's trim run carries
        three-sigma OTA offsets of both signs (see Trim engine and model, Splitting the top cell).
-     - Not built yet: the trim engine and the model are open items.
+     - The engine splits every cell at the midpoint of the plain residue's running range, which
+       places the top cell's split near 410 mV by itself. The model's trim runs the three-sigma
+       pattern and the same with the halves swapped, so the OTA offsets are +3 and -3 sigma in
+       each half (``model``, every corner); the engine bench adds +-3 sigma with the ff
+       thresholds in both pairings.
    * - S3
      - A production sine at 1.000 MHz, locked to the 10 MHz clock, repeats ten sample voltages,
        so at most ten of the 26 sub-cells fill and every trim ends in trim_error.
      - major
      - The production sine is locked to clk at 409/4096 of its frequency (see Trim engine and
        model, Production sine).
-     - Not built yet: the trim engine and the model are open items.
+     - The model and the engine bench drive the locked sine (409 cycles in 4096 conversions).
 
 Review of the first circuit
 ---------------------------
@@ -225,8 +234,9 @@ checks, CI budget) and read once more against the specification and the project 
      - major
      - The model bench computes the offset sigma at its own corner from Avt, the device areas
        and the operating point.
-     - ``settling`` prints each mismatch sample's OTA input offset (``ota_offset_mv``) for the
-       comparison. The model is not built yet.
+     - ``model`` prints ``ota_sigma_mv`` at each corner (1.62 mV at tt, ss and ff). The five
+       ``settling_mismatch`` samples of the CI run of commit 2e9901f gave offsets of 1.44, 0.57,
+       2.38, -0.77 and -2.35 mV, an rms of 1.68 mV.
    * - P3
      - With only the leaves extracted, no run held both the wires between the leaves and the
        corner's bias.
@@ -234,18 +244,22 @@ checks, CI budget) and read once more against the specification and the project 
      - The assembly ``mdac`` is listed with its layout, so the half's benches see the whole
        extraction; ``mdac_settling`` takes its bias from the bias cell.
      - ``full``, ``settling``, ``cmstart`` and the own rows run on the extracted ``mdac``; the
-       block bench ``mdac_settling`` in ``signoff/mdac.toml`` at every corner. The model's
-       ``gain_agreement`` is not built yet.
+       block bench ``mdac_settling`` in ``signoff/mdac.toml`` at every corner. ``model`` reads
+       the array's capacitors from the extracted ``mdac``, wires included, and its
+       ``gain_agreement`` compares with the extracted half.
    * - P4
      - A split at the nominal cell centre leaves sub-cells empty at ff, so the trim times out.
      - blocking
      - Each cell splits at the midpoint of the plain residue's running range.
-     - Not built yet: the trim engine and its bench.
+     - The bench ``engine``: the ff thresholds with +-12 mV comparator offsets of every sign and
+       +-3 sigma OTA offsets in both pairings, and the same with the outer shifted thresholds
+       24 mV inside, all end in trim_done without trim_error. The first running split failed
+       on the locked sine (notes, Trim engine notes).
    * - P5
      - The 25 mV threshold allowance ignored the OTA's offset, so at ff the residue could pass
        +-0.6 V and the backend's range.
      - major
      - The threshold budget counts the systematic error, three sigma of comparator offset and
        three sigma of the OTA's offset referred to the stage input.
-     - Own row ``threshold_budget`` at every corner. The model's clipped-word count is not
-       built yet.
+     - Own row ``threshold_budget`` at every corner. ``model.clipped_words`` counts the
+       backend words that clip with the three-sigma pattern (0 at tt, ss and ff).

@@ -23,6 +23,12 @@ same split, and a cell fills once one branch sweeps it after its range has stopp
 same record then ended in trim_done after 1603 conversions (269 of them arithmetic), with the model's
 SNDR going from 60.57 dB before the trim to 62.41 dB after it. The estimator follows the same rule.
 
+The model's own first trims met the same fault from the other side (without errors the engine
+finished, but with a spread of 1.3 LSB in one cell the slope came out 1.018 and SNDR fell from
+62.2 to 54.0 dB). A second rule was tried only in a floating-point replay of those records: a
+sample that extends its cell's range moves the range but is not summed. It gave 61.8 to 62.3 dB
+after the trim, about what the restart gives, and was not put into the RTL.
+
 ## Ten samples and the slope estimate
 
 With ten samples a sub-cell, each cell's slope ratio m_j carries about 1% of error from the
