@@ -67,7 +67,10 @@ crossed: netlists layout
 plots:
 	python3 -m pip install -q -e '.[plot]'
 	python3 -m haysplit.plots --full build/signoff/haysplit/spec/full/tt/full.dat \
-		--settling build/signoff/haysplit/spec/settling/tt_temp_0/settling.dat --out doc
+		--settling build/signoff/haysplit/spec/settling/tt_temp_0/settling.dat \
+		--transfer build/signoff/haysplit/spec/model/tt \
+		--ota-gain build/signoff/haysplit/spec/ota_gain \
+		--spectrum build/signoff/haysplit/spec/model/tt/record_pattern.txt --out doc
 
 # the real-number model on one input record and error pattern, at the nominal parameters unless
 # PARAMS is given; MODEL_ARGS passes +before=N, +after=N, +mode_a=, +mode_b= or +seed=

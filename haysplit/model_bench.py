@@ -355,15 +355,20 @@ def thresholds(corner):
     return found[:6], found[6:]
 
 
+def half_run(path):
+    """The on-chip reference and half a's conversions in the half run's wrdata file."""
+    waves = waveform.read(path)
+    waves.columns["p1e"] = waves["p1e_wave"]
+    waves.columns["p2"] = waves["p2_wave"]
+    pairs, high = full.conversions(waves, 40e-9, 4)
+    vref = full.onchip_reference(waves, pairs)
+    return vref, full.half_conversions(waves, pairs, high, "a")
+
+
 def transistor_half(corner):
     """Interstage gain error of the transistor MDAC in each mode, and the on-chip reference."""
     corner.simulate("half", deck_body(DECKS / "half.sp"))
-    waves = waveform.read(corner.folder / "half.dat")
-    waves.columns["p1e"] = waves.columns.pop("p1e_wave")
-    waves.columns["p2"] = waves.columns.pop("p2_wave")
-    pairs, high = full.conversions(waves, 40e-9, 4)
-    vref = full.onchip_reference(waves, pairs)
-    inputs, dac_codes, modes, residues = full.half_conversions(waves, pairs, high, "a")
+    vref, (inputs, dac_codes, modes, residues) = half_run(corner.folder / "half.dat")
     gains = {}
     for shifted, name in ((False, "plain"), (True, "shifted")):
         chosen = modes == shifted

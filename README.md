@@ -78,7 +78,12 @@ in both mode pairings and the mode pins changed in mid-p2, and fits each half's 
 residue in each mode for its interstage gain (notes, Interstage gain from the whole-stage run).
 The plots in `doc/` are drawn by `make plots` from the CI run: `reconstruction.png`, each half's
 word less its best-fit line at tt, and `settling.png`, the residue after the largest steps at
-tt, 0 C. The drawn MDAC is in `doc/mdac_layout.png`, described in the page Drawn MDAC.
+tt, 0 C. `transfer.png` sets the model's residue against the input in both modes at tt beside the
+transistor half run's conversions, `ota_gain.png` gives the OTA's gain over its output swing at
+each corner and temperature of the gain row, and `spectrum.png` the corrected output's spectrum
+before and after the trim at tt with the `errors_three_sigma` pattern. These three were drawn on
+2026-12-20 from `signoff sim` runs of the model and gain benches on the extracted MDAC and OTA,
+not yet from a CI run. The drawn MDAC is in `doc/mdac_layout.png`, described in the page Drawn MDAC.
 
 ![drawn MDAC](doc/mdac_layout.png)
 
