@@ -72,7 +72,7 @@ plots:
 		--ota-gain build/signoff/haysplit/spec/ota_gain \
 		--spectrum build/signoff/haysplit/spec/model/tt/record_pattern.txt --out doc
 
-# the real-number model on one input record and error pattern, at the nominal parameters unless
+# the real-number model on one input record and error pattern, at the typical corner's parameters unless
 # PARAMS is given; MODEL_ARGS passes +before=N, +after=N, +mode_a=, +mode_b= or +seed=
 PARAMS ?= tests/cases/params_typical.txt
 ERRORS ?= tests/cases/errors_three_sigma.txt

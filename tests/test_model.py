@@ -69,7 +69,7 @@ def test_ota_offset_reaches_residue_five_times(model, sine_record, tmp_path):
     # The sine starts at 0 V. 3 sigma of 1.8 mV times Ctot/Cf = 765/150 gives +27.5 mV on half
     # a's plain residue (7 LSB), and -27.5 mV on half b's shifted residue of -250 mV (-71 LSB).
     record = tmp_path / "record.txt"
-    result = run(model, f"+params={CASES / 'params_typical.txt'}",
+    result = run(model, f"+params={CASES / 'params_nominal.txt'}",
                  f"+errors={CASES / 'errors_three_sigma.txt'}", f"+input={sine_record}",
                  f"+record={record}", "+before=1", "+after=0")
     assert result.returncode == 0, result.stdout + result.stderr
@@ -83,7 +83,7 @@ def test_ota_offset_reaches_residue_five_times(model, sine_record, tmp_path):
 @pytest.mark.parametrize("problem", ["missing params", "garbled params", "missing input",
                                      "garbled input", "missing errors key"])
 def test_bad_files_fail(model, sine_record, tmp_path, problem):
-    params = CASES / "params_typical.txt"
+    params = CASES / "params_nominal.txt"
     errors = CASES / "errors_three_sigma.txt"
     inputs = sine_record
     if problem == "missing params":
@@ -110,4 +110,4 @@ def test_bad_files_fail(model, sine_record, tmp_path, problem):
 
 
 def params_text():
-    return (CASES / "params_typical.txt").read_text()
+    return (CASES / "params_nominal.txt").read_text()

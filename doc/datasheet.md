@@ -5,8 +5,19 @@ identical halves that sample the same input. Each half is a 2.5-bit stage: six c
 decide a thermometer code, and a flip-around MDAC with a gain of 4 subtracts the matching
 reference and passes the residue on. A mode pin per half selects the plain residue or one
 shifted by half a segment, so that with the halves in opposite modes each half's thresholds
-fall inside the other's linear segments. The trim engine that turns the difference of the two
-halves' codes into per-segment coefficients is not built yet (see Trim engine and model).
+fall inside the other's linear segments. The trim engine turns the difference of the two halves'
+reconstructed words into seven offsets per half, which the chip's digital correction subtracts.
+The stage reaches 62 dB of SNDR after trim at every corner in the real-number model.
+
+```
+              +------------------------------ half a -------------------------------+
+ vinp/vinn -->+--> bootstrap --> capdac + mdacswitch --> ota + cmfb --> resp_a/resn_a --> next stage
+              |    subadc: ladder --> 6 x (refmux --> comparator) --> code_a, mode_q_a
+              +------------------------------ half b (same) ------> res_b, code_b, mode_q_b
+ clk --> phasegen --> p1, p1e, p2 to both halves      bias --> both OTAs, vcmi, CMFB levels
+ code_a/b, mode_q_a/b + backend words be_a/b --> trim_engine --> offset_a, offset_b, slope,
+                                                                 trim_done, trim_error
+```
 
 ## Operating conditions
 
@@ -33,8 +44,15 @@ halves' codes into per-segment coefficients is not built yet (see Trim engine an
 | code_a0..code_a5, code_b0..code_b5 | out | thermometer codes, bit i high when the input is above threshold i+1, valid from 2 ns after sampling through the amplify phase |
 | mode_q_a, mode_q_b | out | the mode each code was converted in |
 
-The trim engine's pins (rst_n, trim_start, be_a, be_b, offset_a, offset_b, slope, trim_done,
-trim_error) come with the engine.
+| rst_n | in | trim engine reset, active low, asynchronous |
+| trim_start | in | a trim starts on its rising edge, sampled by clk |
+| be_a[8:0], be_b[8:0] | in | the backend's signed words for each half's residue, LATENCY (4) conversions after their codes |
+| offset_a[6:0][11:0], offset_b[6:0][11:0] | out | per-segment offsets, signed, 1/16 LSB, segment 3 is 0 |
+| slope[15:0] | out | slope ratio b/a, Q1.15 |
+| trim_done, trim_error | out | the trim has ended, and whether it failed (the previous coefficients are then kept) |
+
+The correction is D_x,corr = D_x - offset_x[n_x]/16 for each half, and the output is
+(D_a,corr + D_b,corr)/2 with its fraction, an 11-bit word (+-608) that keeps the over-range.
 
 ## Codes and residue
 
@@ -87,6 +105,25 @@ bootstrap cell, because a transmission gate between 0.4 and 0.8 V has no overdri
 VCM state: a unit at zero has one half unit on each reference.
 
 Measured figures, with the runs that made them, are in the Results table of the haysplit overview.
+
+## Production trim
+
+Each part is trimmed once on the tester, and the chip's correction stores the coefficients.
+
+1. Hold mode_a low and mode_b high (or the other way round), and keep them there until the trim
+   ends. Release rst_n.
+2. Apply a sine locked to clk at exactly 409/4096 of its frequency (0.99854 MHz at 10 MHz), with
+   an amplitude between -1 and 0 dBFS (0.445 to 0.5 V peak differential).
+3. Raise trim_start and wait for trim_done, about 1600 conversions (up to 2400 with large
+   comparator offsets) and never more than 65536.
+4. If trim_error is low, read offset_a, offset_b and slope and store them. If it is high, the
+   trim failed and the engine kept the previous coefficients; check the modes and the sine.
+
+The lock matters. A sine at exactly 1.000 MHz repeats the same ten sample voltages every period,
+so most of the engine's 26 sub-cells never fill and every part ends in trim_error after 65536
+conversions. An unlocked source near 1 MHz fills them only at the rate of its frequency error.
+A mode change after the trim_start edge also ends the trim in trim_error, so the mode pins must
+be set before it. The engine is described in the page Trim engine.
 
 ## Layout
 

@@ -68,18 +68,77 @@ capacitor's area (1 % over the square root of the area in um^2, so 0.30 % for a 
 alternating sign, and OTA offsets of +3 and -3 sigma, opposite in the two halves.
 `errors_three_sigma_swapped.txt` is the same with the halves exchanged.
 
+## Model bench
+
+The bench `model` of `signoff/haysplit.toml` (`haysplit/model_bench.py`) runs at every corner.
+It first simulates the blocks in ngspice through the corner's header and netlist, one thread a
+run, so that every parameter is the corner's own and comes from the extracted MDAC where it is
+drawn. The runs, in order:
+
+| run | deck | gives |
+|---|---|---|
+| units | the MIM sizes found on the summing nodes, AC at 1 MHz | each unit's capacitance at the corner |
+| array | read from the extracted `mdac` | Cf, C1, C2, C3, Cq (below) |
+| gain | the amplify-phase loop of the gain bench, one output level a run | `gain_db` at -0.6 to +0.6 V |
+| noise | the noise bench | `noise_uvrms` (one half, kT/C included), the summing node's total capacitance |
+| loop | the loop bench | `tau_ns` = 1/(2 pi f_c) from the loop's crossover |
+| offset | one operating point of the gain loop | `ota_sigma_mv` (below) |
+| thresholds | `model/decks/thresholds.sp` | the twelve thresholds, bisected to 1 mV |
+| half | `model/decks/half.sp` | the transistor MDAC's interstage gain in each mode, `vref_v` |
+
+Each capacitor of the array is what couples a summing node to its own side's nets of that group,
+less what couples it to the other side's, averaged over both sides. MIM devices count at the
+unit capacitance of the corner and wires at their extracted value, and a wire from a summing
+node to its own output counts with Cf. `cp_ff` is the noise run's total summing-node capacitance
+less the array. The OTA's offset sigma is Pelgrom's on each side's summed gate area of the input
+pair (Avt 3.9 mV um) and of the first-stage loads (2.2 mV um), the loads referred to the input by
+their gm over the pair's at the operating point. Cascodes and the second stage are left out.
+
+The threshold deck gives each comparator its own input through 50 ohm with 2.4 pF of load per
+side, so all six thresholds of a mode bisect at once, five decisions from a 32 mV bracket. The
+half deck drives one MDAC with the phase generator's timing from bench sources and decisions
+that match its fixed inputs, through four conversions at zero and then five plain and five
+shifted ones, and reads the residue 40 ns into p2. Its gain fit is the whole-stage run's
+(residue = g 4 vin - h c Vref + offset).
+
+The gain run needed care. At 0 C of the slow corner the gain bench's partial seed left one
+operating point or another unsolved, and at the fast corner 27 C failed where 0 and 70 C
+converged. Each output level is therefore solved in a run of its own, and a cold one starts from
+the whole operating point solved at 27 C. Only a run without gmin, source-stepping or
+transient fallbacks gives figures. The bench `ota_gain` uses the same procedure.
+
+The bench then runs the model in Icarus. `model/gain_bench.sv` gives the model half's residues
+at the transistor run's own inputs (no noise, no errors), fitted the same way, and
+`gain_error_pct` is the larger difference of the two modes' gains. Then the model converts the
+production sine (409 cycles in 4096, -0.5 dBFS) with the three-sigma pattern and with the same
+pattern swapped: 4096 conversions before the trim, the trim, 4096 after. `sndr_db` and
+`sfdr_db` are the worse of the two 'after' blocks, `trim_conversions` the longer trim and
+`clipped_words` the larger count. A trim that ends in trim_error voids SNDR and SFDR. Any failed
+ngspice or Icarus run stops the bench with a non-zero exit.
+
 ## Results
 
-Model runs of `make model` on 2026-12-20 at the nominal parameters of
-`tests/cases/params_typical.txt` (not yet taken from a transistor run), with the engine of
-commit 7df14d6.
+`signoff sim signoff/haysplit.toml model --corner tt,ss,ff` on 2026-12-20 (commit 37e8ee3, the
+MDAC from its extracted layout, the sub-ADC, bias and phase generator from their schematics):
 
-| pattern | SNDR before | SFDR before | trim_conversions | trim_error | SNDR after | SFDR after | clipped words |
-|---|---|---|---|---|---|---|---|
-| errors_three_sigma | 60.57 dB | 68.57 dB | 1414 | 1 | 60.43 dB | 68.24 dB | 0 |
-| errors_three_sigma_swapped | 60.26 dB | 69.00 dB | 1068 | 1 | 60.17 dB | 68.44 dB | 0 |
-| errors_none | 62.24 dB | 76.83 dB | 1198 | 0 | 53.96 dB | 56.19 dB | 0 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| SNDR after trim (at least 57 dB) | 62.07 dB | 62.43 dB | 61.68 dB |
+| SFDR after trim (stretch, at least 70 dB) | 74.00 dB | 75.54 dB | 70.84 dB |
+| SNDR, SFDR before trim | 59.52, 67.01 dB | 59.66, 66.83 dB | 58.69, 64.57 dB |
+| trim conversions (stretch, at most 1600) | 1593 | 1678 | 1678 |
+| gain agreement, model against transistors (at most 0.3%) | 0.071% | 0.068% | 0.096% |
+| transistor interstage gain error, plain / shifted | -0.168 / +0.037% | -0.146 / +0.022% | -0.386 / -0.142% |
+| clipped backend words | 0 | 0 | 0 |
+| OTA offset sigma at the OTA input | 1.616 mV | 1.615 mV | 1.618 mV |
+| noise of one half, input-referred | 207.9 uV | 187.5 uV | 216.1 uV |
+| Cf, Cq | 151.5, 76.5 fF | 166.2, 83.8 fF | 136.7, 69.1 fF |
+| summing node total | 979 fF | 1031 fF | 873 fF |
+| OTA gain at +-0.6 V and at 0 V | 69.1, 70.5 dB | 69.5, 71.1 dB | 63.1, 64.3 dB |
+| loop time constant | 2.66 ns | 3.02 ns | 2.28 ns |
+| minutes on one core | 5.2 | 5.5 | 4.6 |
 
-Both patterns end in trim_error, so their 'after' figures are the untrimmed stage, and the trim
-without errors makes the output worse. The cause is the running split of the sub-cells, which is
-described in the note on the running split.
+The trim lengths at ss and ff exceed the stretch row's 1600 conversions. The three-sigma pattern
+moves the outer cells' ranges, and a cell restarts its sums when its split moves (notes, Trim
+engine notes). The OTA offset sigma from Pelgrom (1.62 mV) agrees with the rms of the five
+`settling_mismatch` samples' offsets in the CI run of commit 2e9901f (1.68 mV).

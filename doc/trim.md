@@ -93,7 +93,7 @@ a trim at the first edge.
 
 The tester applies the sine locked to clk at 409/4096 of its frequency (about 0.999 MHz at
 10 MHz), from -1 to 0 dBFS, with the halves in opposite modes. It raises trim_start, waits for
-trim_done, and stores the offsets and the slope if trim_error is low. A trim takes 1230 to 2363
+trim_done, and stores the offsets and the slope if trim_error is low. A trim takes 1294 to 2363
 conversions in the bench below, 269 of them arithmetic. A sine at exactly 1.000 MHz repeats the same
 ten sample voltages every period, so most sub-cells never fill and the part ends in trim_error
 after 65536 conversions. An unlocked source near 1 MHz sweeps the gaps only at its frequency
@@ -120,7 +120,7 @@ The reset testbench (`rtl/tb/reset_tb.sv`) starts the engine with unknown state 
 rst_n low with the clock running, and counts output bits that are not 0 or 1 in reset and for
 twenty conversions after it (`unknown_outputs`). A copy without the slope's reset reads 16.
 
-Cases run at typical block parameters unless they say ff, a -0.5 dBFS sine, a trim_start pulse at
+Cases run at the typical corner's block parameters (`tests/cases/params_typical.txt`, written by the model bench from the extracted MDAC) unless they say ff, a -0.5 dBFS sine, a trim_start pulse at
 conversion 100, and half a plain. The ff cases take the thresholds of the extracted run at ff
 (plain -312, -187, -61, 62, 187, 312 mV, shifted -249.5, -124.5, 1.5, 124.5, 249.5, 374.5 mV) and
 a -1 dBFS sine. The harsh cases move the outer shifted thresholds 24 mV inside (-226 and 351 mV).
@@ -130,16 +130,16 @@ residue) of every sign combination, with three-sigma capacitor errors.
 
 | case | what it shows | due | done | error | mismatches | conversions |
 |---|---|---|---|---|---|---|
-| nominal_a_plain, nominal_b_plain | no errors, both mode pairings | done | 1, 1 | 0, 0 | 0, 0 | 1471, 1486 |
+| nominal_a_plain, nominal_b_plain | no errors, both mode pairings | done | 1, 1 | 0, 0 | 0, 0 | 1471, 1471 |
 | known, known_b_plain | Cf of a 1% high, of b 0.6% low, DAC capacitors off by 0.3 to 0.8% | done | 1, 1 | 0, 0 | 0, 0 | 1481, 1481 |
 | known_swapped, known_swapped_b_plain | the same with the halves' errors swapped | done | 1, 1 | 0, 0 | 0, 0 | 1471, 1486 |
-| three_sigma, three_sigma_swapped | the model's three-sigma pattern, both orders | done | 1, 1 | 0, 0 | 0, 0 | 1586, 1407 |
+| three_sigma, three_sigma_swapped | the model's three-sigma pattern, both orders | done | 1, 1 | 0, 0 | 0, 0 | 1626, 1407 |
 | mode_change_on_start | modes swap on the start edge | done | 1 | 0 | 0 | 1481 |
 | mode_change_after_start | a good trim, then modes swap one conversion after the next start | error, kept | 1 | 1 | 0 | 1 |
 | same_mode | a good trim, then both halves shifted at the next start | error, kept | 1 | 1 | 0 | 1 |
-| sine_minus_1p5_dbfs | a good trim, then a -1.5 dBFS sine | time-out, kept | 1 | 0 | 0 | 1230 (listed miss) |
+| sine_minus_1p5_dbfs | a good trim, then a -1.5 dBFS sine | time-out, kept | 1 | 0 | 0 | 1294 (listed miss) |
 | sine_minus_3_dbfs | a good trim, then a -3 dBFS sine, below the top threshold | time-out, kept | 1 | 1 | 0 | 65536 |
-| reset_mid_trim | rst_n pulsed 600 conversions into a trim, then a new trim | reset values, done | 1 | 0 | 0 | 1262 |
+| reset_mid_trim | rst_n pulsed 600 conversions into a trim, then a new trim | reset values, done | 1 | 0 | 0 | 1813 |
 | ff_high_low (a plain, b plain) | ff thresholds, comparators +12/-12 mV, OTA +3/-3 sigma | done | 1, 1 | 0, 0 | 0, 0 | 1501, 1631 |
 | ff_low_high | comparators -12/+12 mV, OTA -3/+3 sigma | done | 1, 1 | 0, 0 | 0, 0 | 1631, 1501 |
 | ff_alternate_up | alternating comparators, both OTAs +3 sigma | done | 1, 1 | 0, 0 | 0, 0 | 1501, 1456 |
@@ -150,7 +150,7 @@ residue) of every sign combination, with three-sigma capacitor errors.
 | ff_harsh_alternate_down | | done | 1, 1 | 0, 0 | 0, 0 | 1770, 1501 |
 
 These figures come from the model's records and the RTL in Icarus 13, by
-`python3 -m haysplit.engine_bench build/engine_bench` on 2026-12-20: 30 cases, `mismatches = 0`,
+`python3 -m haysplit.engine_bench build/exp/engine` on 2026-12-20 (commit 8f95488 with the typical parameters from the model bench): 30 cases, `mismatches = 0`,
 `listed_misses = 1`, and `unknown_outputs = 0` from the reset testbench.
 
 The listed miss is the -1.5 dBFS sine. Row R10 of the design review expected it to time out, from sorting replayed
