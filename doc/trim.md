@@ -150,7 +150,7 @@ residue) of every sign combination, with three-sigma capacitor errors.
 | ff_harsh_alternate_down | | done | 1, 1 | 0, 0 | 0, 0 | 1770, 1501 |
 
 These figures come from the model's records and the RTL in Icarus 13, by
-`python3 -m haysplit.engine_bench build/exp/engine` on 2026-12-20 (commit 8f95488 with the typical parameters from the model bench): 30 cases, `mismatches = 0`,
+`python3 -m haysplit.engine_bench build/exp/engine` on 2026-12-20, with the typical parameters that the model bench wrote: 30 cases, `mismatches = 0`,
 `listed_misses = 1`, and `unknown_outputs = 0` from the reset testbench.
 
 The listed miss is the -1.5 dBFS sine. Row R10 of the design review expected it to time out, from sorting replayed
