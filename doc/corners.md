@@ -24,7 +24,7 @@ below (2.4 kohm nulling resistors, 490 fF boost capacitors). A figure in bold mi
 
 | figure | limit | sf | fs | ss_hot | ff_cold_low | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| OTA gain, lowest of 0 and 70 C (dB) | at least 60 | 64.6 | 67.0 | 64.0 (70 C); **0 C voided** | 63.1 | 63.1 | 62.1 (70 C); **0 C voided** | 63.4 |
+| OTA gain, lowest of 0 and 70 C (dB) | at least 60 | 64.6 | 67.0 | 64.0 (70 C); 69.5 (0 C, rerun) | 63.1 | 63.1 | 62.1 (70 C); 68.7 (0 C, rerun) | 63.4 |
 | phase margin (deg) | at least 60 | 82.4 | 76.9 | 61.3 | 80.1 | 81.9 | 84.0 | 88.1 |
 | bias start-up, worse of 0 and 70 C (us) | at most 5 | 0.068 | 0.069 | 0.368 | 0.064 | 0.064 | 0.588 | 0.076 |
 | bootstrapped switch Ron, 0.3 to 0.9 V (ohm) | at most 200 | 123.8 | 111.3 | 153.4 | 121.3 | 127.8 | 161.0 | 99.7 |
@@ -40,9 +40,12 @@ The sub-ADC bench runs four times a corner (about 4 minutes each), so `make cros
 at ss_bcs and ff_wcs, where the passives oppose the transistors; the other five corners have no
 sub-ADC figure.
 
-The gain bench's runs at 0 C of ss_hot and ss_bcs stopped on an operating point that ngspice
-could not find, as at the locked slow corner in CI: they are the locked slow corner's process,
-supply and temperature, and the open list holds that row with its tries. The comparator's
+The gain bench's runs at 0 C of ss_hot and ss_bcs first stopped on an operating point that
+ngspice could not find, as at the locked slow corner in CI. The gain bench now solves each output
+level in a run of its own, a cold one from the operating point solved at 27 C (notes, A second
+operating point of the gain bench), and its rerun at those two points
+(`signoff sim corners/crossed.toml ota_gain --corner ss_hot,ss_bcs --samples 0`, 2026-12-20) gave
+69.5 and 68.7 dB at 0 C. The other crossed figures were not rerun with the new gain bench. The comparator's
 figure is its offset without mismatch at the outer threshold, which has no limit of its own. We
 put its 3 to 5 mV at the slow corners down to the comparator bench's short tracking time,
 without checking it; the sub-ADC's thresholds at ss stay within 1.5 mV.
