@@ -8,8 +8,10 @@ switched-capacitor common-mode feedback. A mode pin per half selects the plain r
 shifted by half a segment. With the halves in opposite modes, each serves as the other's
 reference, and the difference of their codes exposes every segment's gain and capacitor error
 (slope mismatch averaging, after "Split ADC Based Fully Deterministic Multistage Calibration
-for High Speed Pipeline ADCs", Section IV). The trim engine and the model that use this are
-not built yet. The MDAC of one half is drawn and extracted.
+for High Speed Pipeline ADCs", Section IV). A SystemVerilog trim engine averages that
+difference into seven offsets per half, and a real-number model of both halves, with the engine
+and the correction, gives the SNDR after trim from parameters that each corner's transistor runs
+supply. The MDAC of one half is drawn and extracted.
 
 ```
               +------------------------------ half a -------------------------------+
@@ -131,7 +133,11 @@ and pass the tests:
 `make full` builds the netlists from the schematics and the drawn MDAC from `layout/mdac.py`, and
 runs `signoff sim signoff/haysplit.toml full --corner tt` (about 12 minutes on one core).
 `make bench BENCH=settling CORNER=ss` runs any other bench at one corner, and `make signoff` runs
-the whole sign-off, as CI does with `.ci/run`. `signoff` is the sign-off command that the project
+the whole sign-off, as CI does with `.ci/run`. `make model ERRORS=FILE [INPUT=FILE] [PARAMS=FILE]`
+runs the real-number model on an input record of one's own (one differential input voltage per
+line) and prints the trim's figures and the SNDR and SFDR before and after it (page Real-number
+model). `make engine` runs the trim engine's bench and reset test in Icarus, and `make flow`
+takes the engine through the kit's OpenROAD flow into `build/flow`. `signoff` is the sign-off command that the project
 needs and does not contain. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on
 the open list, `signoff/pending`, which CI prints.
@@ -144,13 +150,17 @@ the open list, `signoff/pending`, which CI prints.
 | `layout/` | `mdac.py`, the KLayout script that draws the MDAC's five leaves and their assembly on the kit's PCells, and `picture.py` for its PNG |
 | `spice/` | the levels above them: `mdac`, `subadc`, `half` and the top cell `haysplit` |
 | `benches/` | ngspice decks, one per figure group; `amplify.inc` is the amplify-phase network shared by the gain, loop and noise decks |
-| `haysplit/` | Python measurements that turn the transient waveforms into the whole-stage and settling figures, the plots, and the bench-minutes table |
-| `tests/` | tests of those measurements, and `faults/` with the planted faults |
+| `haysplit/` | Python measurements that turn the transient waveforms into the whole-stage and settling figures, SNDR and SFDR, the model's and the gain's command benches, the trim engine's estimator and bench, the plots, and the bench-minutes table |
+| `model/` | the real-number SystemVerilog model (`half.sv`, `backend.sv`, `haysplit_model.sv`) and the decks that the model bench runs |
+| `rtl/` | the trim engine (`trim_engine.sv`) and its testbenches |
+| `flow/` | the engine's configuration, constraints and script for the kit's OpenROAD flow |
+| `tests/` | tests of those measurements, `cases/` with the model's parameters, error patterns and the engine's cases, and `faults/` with the planted faults |
 | `signoff/` | the locked rows, the project's configurations (`haysplit.toml`, `mdac.toml` for the drawn MDAC) and the open list |
 | `corners/` | the crossed-corner configuration that `make crossed` runs |
 | `doc/` | datasheet, design review, blocks and notes on each design failure met |
 
 ## Open items
 
-Everything not met or not built yet stands in `signoff/pending`. The largest parts still to
-build are the real-number model with its SNDR run and the trim engine with its bench and flow.
+Everything not met stands in `signoff/pending`, which CI prints: the engine bench's listed miss
+at -1.5 dBFS, the trim length at ss and ff against the stretch row, and three run times or design
+aims above their plan.
