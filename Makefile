@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 # KLayout's Python, which reads the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout picture test full bench signoff crossed plots model engine pending clean
+.PHONY: all netlists layout picture test full bench signoff crossed plots model engine flow pending clean
 
 all: netlists
 
@@ -94,6 +94,10 @@ model: build/model/haysplit_model $(INPUT)
 # the trim engine's bench against the estimator, and its reset test, both in Icarus
 engine:
 	python3 -m haysplit.engine_bench build/engine
+
+# the trim engine through the kit's stock OpenROAD flow, on two cores
+flow:
+	NUM_CORES=2 bash flow/run.sh build/flow
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,44 @@
+# trim engine on ihp-sg13g2, read by the stock ORFS Makefile
+TRIM_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+export DESIGN_NAME = trim_engine
+export DESIGN_NICKNAME = trim_engine
+export PLATFORM = ihp-sg13g2
+
+# sources
+export VERILOG_FILES ?= $(TRIM_FLOW_DIR)/../rtl/trim_engine.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(TRIM_FLOW_DIR)/constraint.sdc
+
+# SDC_FILE is no longer set when POST_CTS_TCL runs, so the path travels under a name of our own
+export TRIM_SDC_FILE = $(TRIM_FLOW_DIR)/constraint.sdc
+
+# both corners are repaired in one session
+export CORNERS = slow fast
+export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan and placement
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.55
+
+# The Liberty fanout limit of 8 applies to the clock tree as well.
+export CTS_CLUSTER_SIZE = 8
+export CTS_CLUSTER_DIAMETER = 60
+export CTS_BUF_DISTANCE = 100
+
+# timing repair after the tree, with port budgets counted from the built tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(TRIM_FLOW_DIR)/post_cts.tcl
+
+# routing tracks on the cells' own grid
+export MAKE_TRACKS = $(TRIM_FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(TRIM_FLOW_DIR)/fastroute.tcl
+
+# Filler cells go in before detailed routing, and without decaps.
+export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
+export PRE_DETAIL_ROUTE_TCL = $(TRIM_FLOW_DIR)/fill.tcl
+
+# per-corner slack, violations and power for run.sh
+export POST_FINAL_REPORT_TCL = $(TRIM_FLOW_DIR)/final.tcl

@@ -1,0 +1,7 @@
+# constraints again with the tree in place, then the repair that the stock CTS step skips
+set ::clock_tree_built 1
+source $::env(TRIM_SDC_FILE)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
