@@ -1,0 +1,18 @@
+# Flow: run time of the trim engine
+
+We aimed at a flow run of under 15 minutes on two cores. A throwaway design with the engine's
+ports and about 2000 cells (after repair) took 12 minutes, 9.5 of them in detailed routing.
+The engine itself synthesises to 13,975 cells (215,300 um2), and after clock tree synthesis
+and hold repair it holds 1,693 registers, 400 clock buffers and 624 hold buffers on a die of
+819 um square. In the sign-off bench run of 2026-12-20 (`signoff sim signoff/haysplit.toml flow
+--corner tt`, two cores, other runs sharing the machine), synthesis took 1.6 minutes,
+floorplan and placement 3 minutes, clock tree and its timing repair 1.4 minutes and global
+routing 5.5 minutes, of which pin access took 3.3. Detailed routing then spent 17 minutes
+on its first pass, which left 5,771 violations, most of them Metal2 shorts (2,361) and Metal2
+spacing (1,493). SECOND
+
+What we did not change yet: the bench's bound is two hours, not the 15 minutes we planned. The
+sub-cell store (728 flip-flops of sums, 104 of sample counts and 351 of cell ranges and splits,
+read through shared multiplexers) is most of the area and of the routing. Higher utilisation
+would shorten the wires but crowd Metal2 further, and a latch or memory macro for the store
+would change the RTL.
