@@ -1,4 +1,4 @@
-# figures for run.sh: worst slack and violations at each corner, and power at both
+# slack and power at each corner, for run.sh
 
 # Every data input toggles in one cycle in five. Clocks toggle on every edge by default.
 set_power_activity -input -activity 0.2

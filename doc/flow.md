@@ -1,0 +1,96 @@
+# Trim engine hardening
+
+The trim engine (`rtl/trim_engine.sv`) is synthesised, placed and routed by the stock
+OpenROAD flow (ORFS, in `$FLOW_HOME`) on its ihp-sg13g2 platform. We keep the flow as installed
+and give it only a design configuration, the constraints and four short Tcl hooks, all under
+`flow/`. One script, `flow/run.sh`, runs the flow into the folder it is given and then reads
+the final reports.
+
+    make flow                                                   # into build/flow
+    signoff sim signoff/haysplit.toml flow --corner tt --out build/sim/flow
+
+`make flow` and the sign-off bench `flow` call the same script, on two cores (`NUM_CORES`
+overrides). The script needs `$FLOW_HOME` (default `/opt/orfs/flow`) and nothing from the home
+folder, since it points `HOME` into its output folder. The flow's own platform files carry the
+kit's Liberty, LEF and GDS, so no other kit path is read.
+
+## Figures
+
+The script prints three figures, and it stops with an error, printing none of them, when a
+report is missing or a count cannot be read from it.
+
+| figure | what it counts |
+|---|---|
+| violations | detailed-routing DRC violations (metrics of the route step, checked against the entries of `5_route_drc.rpt`), antenna net and pin violations after routing, and max slew, capacitance and fanout violations in the final report |
+| worst_slack_ns | the lowest of setup and hold slack at the slow and fast corners, after extraction, with the 5% derate |
+| power_mw | total power of the engine at the slow corner (1.08 V, 125 C) |
+
+Each corner's setup and hold slack, the die size, the separate counts and the run time are
+printed as plain lines above the figures. The final report step of the flow writes the
+per-corner figures into `reports/.../6_corners.rpt` (`flow/final.tcl`).
+
+The power figure assumes that every data input makes 0.2 transitions per clock cycle and that
+the clock runs at 10 MHz. During a trim the low bits of the codes and backend words change
+more often, but the total is dominated by the clock tree, the registers and, at 125 C, leakage.
+
+## Constraints
+
+| item | value | reason |
+|---|---|---|
+| clock | clk, 100 ns | one conversion per cycle at 10 MS/s |
+| uncertainty | 0.5 ns setup, 0.1 ns hold | jitter and margin |
+| derate | 0.95 early, 1.05 late, cells and nets | on-chip variation, as the specification asks |
+| input delay | 20 ns max, 1 ns min | codes and backend words come from registers on the same clock |
+| output delay | 20 ns max, 0 ns min | the coefficients go to the correction logic on the same clock |
+| driving cell | sg13g2_buf_4 on every input | a typical register output and buffer |
+| load | 10 fF on every output | a few gate inputs and a short wire |
+| max fanout | 8 | the Liberty's limit, also for the clock tree |
+| max transition | 1.5 ns | well inside the Liberty's 2.5 ns |
+
+rst_n is timed as a data input, so its recovery and removal checks stay in.
+
+## Flow settings
+
+| setting | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, read by Yosys's built-in `read_slang` |
+| CORNERS | slow fast | the flow repairs both corners in one session (slow 1.08 V, 125 C and fast 1.32 V, -40 C Liberty of the platform) |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.2 ns, 0.1 ns | repair with margin, because extraction after routing moves the slack |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO | 35%, 1 | a square die, with room for the hold buffers and for routing |
+| PLACE_DENSITY | 0.55 | spreads the cells over the core |
+| CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE | 8, 60 um, 100 um | the Liberty's fanout limit of 8 binds the tree's leaves and its root |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | timing repair after the tree runs with the constraints read again (`::clock_tree_built` set), then detailed placement |
+| MAKE_TRACKS | `flow/make_tracks.tcl` | Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y, on the cells' own grid |
+| FASTROUTE_TCL | `flow/fastroute.tcl` | layer adjustment 0.3 in place of the platform's 0.05 |
+| FILL_CELLS, PRE_DETAIL_ROUTE_TCL | fill_8 to fill_1, `flow/fill.tcl` | no decap cells, and the fillers go in before detailed routing |
+
+A few of these need a word. The platform's tracks miss the cells' grid (sites of 0.48 um, rows
+of 3.78 um, pins on the 0.48 um columns), so ours follow it. The constraints are read again after clock tree synthesis because the path to
+the constraints (`SDC_FILE`) is no longer set at that point, so the configuration passes it as
+`TRIM_SDC_FILE`. The stock flow places filler cells after detailed routing. Placed before it,
+the router sees them and the rows come out clean.
+
+The platform's core margin of 17.5 um is kept, because its power ring does not fit in less.
+
+## Results
+
+No run of the engine has ended yet, so the table of figures is still empty. The sign-off bench
+run of 2026-12-20 (`signoff sim signoff/haysplit.toml flow --corner tt --out build/sim/flow`,
+RTL of the engine at commit 7ce8814, whose logic is the one merged here, two cores) gave these
+intermediate figures before it was stopped
+in detailed routing:
+
+| stage | figure |
+|---|---|
+| synthesis | 13,975 cells, 215,300 um2, 39% of it in registers |
+| floorplan | die 819.4 um square, core 613,300 um2 at 35% utilisation |
+| clock tree | 1,693 sinks, 400 clock buffers, 8 or 9 buffers from the root to each sink |
+| timing repair after the tree | no setup violation, 624 hold buffers for the 0.1 ns margin |
+| global routing | 872 mm of wire, 6 antenna diodes, 1 more hold buffer |
+| detailed routing | 5,771 violations after the first pass, 2,453 after the second |
+
+The run had then taken 58 minutes, most of it in detailed routing (notes, Flow: run time of
+the trim engine). A throwaway design with the engine's ports and 2,000 cells went through the
+same script in 12 minutes and ended with no violation, 0.087 ns of worst slack (hold, fast
+corner) and 0.44 mW at the slow corner, which shows the figures being read but says nothing
+about the engine.
