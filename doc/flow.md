@@ -74,11 +74,11 @@ The platform's core margin of 17.5 um is kept, because its power ring does not f
 
 ## Results
 
-No run of the engine has ended yet, so the table of figures is still empty. The sign-off bench
+No run of the engine has ended yet. The sign-off bench
 run of 2026-12-20 (`signoff sim signoff/haysplit.toml flow --corner tt --out build/sim/flow`,
 RTL of the engine at commit 7ce8814, whose logic is the one merged here, two cores) gave these
-intermediate figures before it was stopped
-in detailed routing:
+intermediate figures before the antenna repair after detailed routing stopped it (notes, Flow:
+antenna diodes into filled rows):
 
 | stage | figure |
 |---|---|
@@ -87,9 +87,9 @@ in detailed routing:
 | clock tree | 1,693 sinks, 400 clock buffers, 8 or 9 buffers from the root to each sink |
 | timing repair after the tree | no setup violation, 624 hold buffers for the 0.1 ns margin |
 | global routing | 872 mm of wire, 6 antenna diodes, 1 more hold buffer |
-| detailed routing | 5,771 violations after the first pass, 2,453 after the second |
+| detailed routing | 5,771 violations after the first pass, 2,453 after the second, none after the twentieth |
 
-The run had then taken 58 minutes, most of it in detailed routing (notes, Flow: run time of
+The run had then taken 69 minutes, 54 of them in detailed routing (notes, Flow: run time of
 the trim engine). A throwaway design with the engine's ports and 2,000 cells went through the
 same script in 12 minutes and ended with no violation, 0.087 ns of worst slack (hold, fast
 corner) and 0.44 mW at the slow corner, which shows the figures being read but says nothing

@@ -9,8 +9,8 @@ and hold repair it holds 1,693 registers, 400 clock buffers and 624 hold buffers
 floorplan and placement 3 minutes, clock tree and its timing repair 1.4 minutes and global
 routing 5.5 minutes, of which pin access took 3.3. Detailed routing then spent 17 minutes
 on its first pass, which left 5,771 violations, most of them Metal2 shorts (2,361) and Metal2
-spacing (1,493). The second pass took 12.7 minutes and left 2,453, and the third was still near
-2,400 after 10 minutes, so the run did not end within the hour at hand and was stopped.
+spacing (1,493). The second pass took 12.7 minutes and left 2,453, the third 12.8
+minutes and left 2,296, and the route was clean after twenty passes and 54 minutes.
 
 What we did not change yet: the bench's bound is two hours, not the 15 minutes we planned. The
 sub-cell store (728 flip-flops of sums, 104 of sample counts and 351 of cell ranges and splits,
