@@ -19,9 +19,13 @@ export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan and placement
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.55
+# Padded and spread cells leave room for pin access on Metal2. At 35% and 0.55 without padding
+# the first routing pass left 5771 violations and the route took 54 minutes on two cores.
+export PLACE_DENSITY = 0.40
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # The Liberty fanout limit of 8 applies to the clock tree as well.
 export CTS_CLUSTER_SIZE = 8
@@ -40,8 +44,8 @@ export FASTROUTE_TCL = $(TRIM_FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
 export PRE_DETAIL_ROUTE_TCL = $(TRIM_FLOW_DIR)/fill.tcl
 
-# Full rows leave no room for diodes after routing. Diodes go in at global routing, and what
-# remains is counted by run.sh.
+# Full rows leave no room for diodes after routing. Diodes go in at global routing and again,
+# with a margin, just before the rows are filled (fill.tcl); what remains is counted by run.sh.
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # per-corner slack, violations and power for run.sh
