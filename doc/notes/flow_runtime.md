@@ -17,3 +17,9 @@ sub-cell store (728 flip-flops of sums, 104 of sample counts and 351 of cell ran
 read through shared multiplexers) is most of the area and of the routing. Higher utilisation
 would shorten the wires but crowd Metal2 further, and a latch or memory macro for the store
 would change the RTL.
+
+We then spread and padded the cells (PLACE_DENSITY 0.40 in place of 0.55, two sites of padding
+in global and one in detailed placement, 30% utilisation in place of 35%) and gave the flow
+four cores. The first routing pass then left 4,244 violations in 3.9 minutes and the route was
+clean after 11.8 minutes, and the whole flow took 24 minutes (`NUM_CORES=4 bash flow/run.sh`,
+2026-12-21, the machine otherwise lightly loaded). The die grew to 882 um square.
