@@ -44,9 +44,10 @@ export FASTROUTE_TCL = $(TRIM_FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
 export PRE_DETAIL_ROUTE_TCL = $(TRIM_FLOW_DIR)/fill.tcl
 
-# Full rows leave no room for diodes after routing. Diodes go in at global routing and again,
-# with a margin, just before the rows are filled (fill.tcl); what remains is counted by run.sh.
+# Full rows leave no room for diodes after routing. Diodes go in at global routing, again with
+# a margin after it (post_grt.tcl), and what remains is counted by run.sh.
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_GLOBAL_ROUTE_TCL = $(TRIM_FLOW_DIR)/post_grt.tcl
 
 # per-corner slack, violations and power for run.sh
 export POST_FINAL_REPORT_TCL = $(TRIM_FLOW_DIR)/final.tcl

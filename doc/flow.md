@@ -9,8 +9,8 @@ the final reports.
     make flow                                                   # into build/flow
     signoff sim signoff/haysplit.toml flow --corner tt --out build/sim/flow
 
-`make flow` and the sign-off bench `flow` call the same script, on two cores (`NUM_CORES`
-overrides). The script needs `$FLOW_HOME` (default `/opt/orfs/flow`) and nothing from the home
+`make flow` and the sign-off bench `flow` call the same script, on two and four cores
+(`NUM_CORES`). The script needs `$FLOW_HOME` (default `/opt/orfs/flow`) and nothing from the home
 folder, since it points `HOME` into its output folder. The flow's own platform files carry the
 kit's Liberty, LEF and GDS, so no other kit path is read.
 
@@ -56,13 +56,14 @@ rst_n is timed as a data input, so its recovery and removal checks stay in.
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, read by Yosys's built-in `read_slang` |
 | CORNERS | slow fast | the flow repairs both corners in one session (slow 1.08 V, 125 C and fast 1.32 V, -40 C Liberty of the platform) |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.2 ns, 0.1 ns | repair with margin, because extraction after routing moves the slack |
-| CORE_UTILIZATION, CORE_ASPECT_RATIO | 35%, 1 | a square die, with room for the hold buffers and for routing |
-| PLACE_DENSITY | 0.55 | spreads the cells over the core |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO | 30%, 1 | a square die, with room for the hold buffers and for routing |
+| PLACE_DENSITY, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 0.40, 2, 1 | spreads and pads the cells, so that Metal2 has room for pin access (notes, Flow: run time of the trim engine) |
 | CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE | 8, 60 um, 100 um | the Liberty's fanout limit of 8 binds the tree's leaves and its root |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | timing repair after the tree runs with the constraints read again (`::clock_tree_built` set), then detailed placement |
 | MAKE_TRACKS | `flow/make_tracks.tcl` | Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y, on the cells' own grid |
 | FASTROUTE_TCL | `flow/fastroute.tcl` | layer adjustment 0.3 in place of the platform's 0.05 |
-| FILL_CELLS, PRE_DETAIL_ROUTE_TCL | fill_8 to fill_1, `flow/fill.tcl` | no decap cells, and the fillers go in before detailed routing |
+| FILL_CELLS, PRE_DETAIL_ROUTE_TCL | fill_8 to fill_1, `flow/fill.tcl` | no decap cells, and the fillers go in before detailed routing, after a last antenna repair with a margin of 30% |
+| SKIP_ANTENNA_REPAIR_POST_DRT | 1 | the repair after routing finds no free site in filled rows (notes, Flow: antenna diodes into filled rows) |
 
 A few of these need a word. The platform's tracks miss the cells' grid (sites of 0.48 um, rows
 of 3.78 um, pins on the 0.48 um columns), so ours follow it. The constraints are read again after clock tree synthesis because the path to
