@@ -75,23 +75,29 @@ The platform's core margin of 17.5 um is kept, because its power ring does not f
 
 ## Results
 
-No run of the engine has ended yet. The sign-off bench
-run of 2026-12-20 (`signoff sim signoff/haysplit.toml flow --corner tt --out build/sim/flow`,
-RTL of the engine at commit 7ce8814, whose logic is the one merged here, two cores) gave these
-intermediate figures before the antenna repair after detailed routing stopped it (notes, Flow:
-antenna diodes into filled rows):
+The engine went through the flow three times, each run recorded (notes, Flow: antenna diodes
+into filled rows, and Flow: run time of the trim engine). Every run met timing and routed clean
+in the detailed router, and none ended without an antenna violation, so `flow_violations` is on
+the open list with its best figure.
 
-| stage | figure |
-|---|---|
-| synthesis | 13,975 cells, 215,300 um2, 39% of it in registers |
-| floorplan | die 819.4 um square, core 613,300 um2 at 35% utilisation |
-| clock tree | 1,693 sinks, 400 clock buffers, 8 or 9 buffers from the root to each sink |
-| timing repair after the tree | no setup violation, 624 hold buffers for the 0.1 ns margin |
-| global routing | 872 mm of wire, 6 antenna diodes, 1 more hold buffer |
-| detailed routing | 5,771 violations after the first pass, 2,453 after the second, none after the twentieth |
+| run | settings | time | route DRC | antenna nets, pins | fanout | worst slack |
+|---|---|---|---|---|---|---|
+| sign-off bench, 2026-12-20, two cores | 35%, density 0.55, diodes at global routing and after detailed routing | stopped after 69 minutes | 0 | (not reached) | (not reached) | (not reached) |
+| `NUM_CORES=4 bash flow/run.sh`, 2026-12-21 | 30%, density 0.40, padding 2/1, diodes with a 30% margin before the fill | 24.0 minutes | 0 | 1, 1 | 1 (13 of 8) | 0.088 ns |
+| the same, 2026-12-21 | as above, the margin repair after global routing followed by a fanout repair | 28.1 minutes | 0 | 3, 3 | 0 | 0.088 ns |
 
-The run had then taken 69 minutes, 54 of them in detailed routing (notes, Flow: run time of
-the trim engine). A throwaway design with the engine's ports and 2,000 cells went through the
-same script in 12 minutes and ended with no violation, 0.087 ns of worst slack (hold, fast
-corner) and 0.44 mW at the slow corner, which shows the figures being read but says nothing
-about the engine.
+The third run's settings stand. Its figures per corner:
+
+| figure | slow (1.08 V) | fast (1.32 V) |
+|---|---|---|
+| setup slack | 61.25 ns | 72.37 ns |
+| hold slack | 0.359 ns | 0.088 ns |
+| power, inputs toggling 0.2 per cycle | 3.09 mW | 4.68 mW |
+
+The die is 882 um square. Synthesis gives 13,975 cells (215,300 um2), and the clock tree
+drives 1,693 registers. The power is far above the 0.3 mW that the budget gave the engine,
+because every register and the whole clock tree run every cycle, during a trim or not. The
+open list holds it; gating the engine's clock outside a trim is the obvious cure and is not
+designed yet.
+
+The figures of the CI run are in the overview's results table.
