@@ -104,7 +104,7 @@ bootstrap cell, because a transmission gate between 0.4 and 0.8 V has no overdri
 1.14 V. The reference switches are plain PMOS to VREFP and plain NMOS to VREFN. The DAC has no
 VCM state: a unit at zero has one half unit on each reference.
 
-Measured figures, with the runs that made them, are in the Results table of the haysplit overview.
+Measured figures, with the runs that made them, are under Results below.
 
 ## Production trim
 
@@ -124,6 +124,20 @@ so most of the engine's 26 sub-cells never fill and every part ends in trim_erro
 conversions. An unlocked source near 1 MHz fills them only at the rate of its frequency error.
 A mode change after the trim_start edge also ends the trim in trim_error, so the mode pins must
 be set before it. The engine is described in the page Trim engine.
+
+RESULTS_SECTION
+
+## Plots
+
+`make plots` draws these from the last whole sign-off run.
+
+![residue against input in both modes, model and extracted transistors, tt](transfer.png)
+
+![residue after the largest steps, tt, 0 C, extracted MDAC](settling.png)
+
+![OTA gain against differential output at each corner, extracted OTA](ota_gain.png)
+
+![spectra of the corrected output before and after trim, model, tt, three-sigma errors](spectrum.png)
 
 ## Layout
 

@@ -60,7 +60,11 @@ after 70000 conversions stops the run with a non-zero exit.
 builds into `build/model/`, writes `build/model/record.txt`, prints the trim's figures and then
 the SNDR and SFDR of the corrected output before and after the trim (`haysplit/spectrum.py`, no
 window, DC excluded). The default input is the production sine, 409 cycles in 4096 points at
--0.5 dBFS, written by `python3 -m haysplit.sine`.
+-0.5 dBFS, written by `python3 -m haysplit.sine`. The default parameters,
+`tests/cases/params_typical.txt`, are the ones the model bench wrote at the typical corner from
+the extracted MDAC; `tests/cases/params_nominal.txt` holds drawn values for the model's tests.
+A user's own record is one differential input voltage per line, applied cyclically, so a
+coherent record of 4096 points gives coherent 'before' and 'after' blocks.
 
 The two named patterns in `tests/cases/` carry three times the `cap_cmim` matching for each
 capacitor's area (1 % over the square root of the area in um^2, so 0.30 % for a 150 fF unit of
