@@ -72,14 +72,10 @@ def deck_body(path):
     for line in lines:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match:
-            body.append(deck_body_included(path.parent / match.group(1)))
+            body.append((path.parent / match.group(1)).read_text())
         elif line.strip().lower() != ".end":
             body.append(line)
     return "\n".join(body)
-
-
-def deck_body_included(path):
-    return "\n".join(line for line in path.read_text().splitlines())
 
 
 def subcircuit(cells, name):

@@ -6,18 +6,21 @@ from pathlib import Path
 
 
 def bench_minutes(folder):
-    """Per bench: runs and summed minutes, each run from its deck's writing to its log's last line."""
+    """Per bench: runs and summed minutes, each run from its first file to its log's last line."""
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise FileNotFoundError(f"{spec} holds no bench runs")
     benches = {}
-    for deck in sorted(spec.glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
-        if not log.exists():
-            raise FileNotFoundError(f"{deck.parent} has a deck but no log")
-        minutes = (log.stat().st_mtime - deck.stat().st_mtime) / 60
-        runs, total = benches.get(deck.parent.parent.name, (0, 0.0))
-        benches[deck.parent.parent.name] = (runs + 1, total + minutes)
+    # a deck bench runs from its deck to its log, a command bench from its netlist to its log
+    starts = [(deck, deck.with_name("run.log")) for deck in spec.glob("*/*/run.sp")]
+    starts += [(command.with_name("cells.spice"), command.with_name("command.log"))
+               for command in spec.glob("*/*/command.log.cmd")]
+    for start, log in sorted(starts):
+        if not start.exists() or not log.exists():
+            raise FileNotFoundError(f"{start.parent} lacks the start or the log of its run")
+        minutes = (log.stat().st_mtime - start.stat().st_mtime) / 60
+        runs, total = benches.get(start.parent.parent.name, (0, 0.0))
+        benches[start.parent.parent.name] = (runs + 1, total + minutes)
     if not benches:
         raise FileNotFoundError(f"{spec} holds no bench runs")
     return benches
