@@ -125,7 +125,48 @@ conversions. An unlocked source near 1 MHz fills them only at the rate of its fr
 A mode change after the trim_start edge also ends the trim in trim_error, so the mode pins must
 be set before it. The engine is described in the page Trim engine.
 
-RESULTS_SECTION
+## Results
+
+The figures below come from the CI run of 2026-12-21 on commit 458fd27 (`bash .ci/run` in a
+clean clone with an empty HOME, which runs `signoff run` on `signoff/haysplit.toml` and
+`signoff/mdac.toml`). In that run each half's MDAC (`ota`, `cmfb`, `capdac`, `bootstrap`,
+`mdacswitch` and the assembly `mdac`) is simulated from its extracted layout, capacitance only,
+and the sub-ADC, bias and phase generator from their schematics; the column "from" says which.
+The model's figures come from the real-number model with parameters from that run's own block
+simulations at the same corner. Rows at 0 and 70 C give the worse of the two at each corner.
+
+| figure | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| SNDR after trim, -0.5 dBFS sine at 409/4096 of clk | at least 57 dB | 62.07 | 62.43 | 61.68 | model |
+| SFDR after trim, same run (stretch) | at least 70 dB | 74 | 75.54 | 70.84 | model |
+| trim length, three-sigma errors (stretch) | at most 1600 | 1593 | 1678 | 1678 | model with the RTL engine |
+| interstage gain, model against transistors | at most 0.3% | 0.071 | 0.068 | 0.096 | model, extracted MDAC |
+| largest error of a half's word after its line | at most 4 LSB | 0.934 | 1.03 | 0.862 | extracted MDAC |
+| interstage gain error of each half and mode | at most 1% | 0.36 | 0.24 | 0.48 | extracted MDAC |
+| power while converting, analog stage | at most 2.8 mW | 1.46 | | | extracted MDAC |
+| OTA gain over +-0.6 V, 0 and 70 C | at least 60 dB | 65.9 | 64 | 63.1 | extracted OTA |
+| phase margin of the amplify loop | at least 60 deg | 81.9 | 87.5 | 84.8 | extracted MDAC |
+| residue settling 40 ns into p2, 0 and 70 C | at most 0.5 mV | 0.036 | 0.12 | 0.055 | extracted MDAC |
+| the same on 5 mismatch samples | at most 0.5 mV | 0.039 | | | extracted MDAC |
+| output common mode 40 ns into p2 | at most 10 mV | 6 | 6.7 | 5.3 | extracted MDAC |
+| input-referred noise of both halves, 70 C | at most 200 uVrms | 150.2 | 166.9 | 152.8 | extracted MDAC, .noise and kT/C |
+| comparator offset sigma, 40 samples, outer threshold | at most 4 mV | 2.31 | | | schematic |
+| the same at the zero threshold | at most 4 mV | 1.63 | | | schematic |
+| bias start-up, 0 and 70 C | at most 5 us | 0.068 | 0.37 | 0.063 | schematic |
+| conversions until the common mode holds | at most 20 | 15 | 15 | 15 | extracted MDAC |
+| worst sub-ADC threshold error | at most 25 mV | 1.5 | 1.5 | 1.5 | schematic sub-ADC |
+| outer threshold budget | at most 25 mV | 19.2 | 19.2 | 19.2 | schematic sub-ADC |
+| bootstrapped switch, ss, 0 C | at most 200 ohm | | 147.9 | | extracted |
+| trim engine against its estimator | 0 | 0 | | | RTL in Icarus |
+| trim engine outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
+| flow violations after routing | 0 | 6 (not met) | | | OpenROAD flow |
+| worst slack at the slow and fast corners, 5% derate | at least 0 ns | 0.088 | | | OpenROAD flow |
+
+The power row covers the analog stage. The trim engine adds 3.09 mW at the flow's slow corner
+(4.68 mW at its fast one) while it is clocked, against 0.3 mW in the plan's budget, so the macro
+with its engine running would draw about 4.5 mW. Its clock is not gated outside a trim yet; this
+stands on the open list, as does the flow's antenna count (page Trim engine hardening). The
+model's SNDR before the trim is 59 to 60 dB at the three corners.
 
 ## Plots
 

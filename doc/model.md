@@ -123,7 +123,9 @@ ngspice or Icarus run stops the bench with a non-zero exit.
 ## Results
 
 `signoff sim signoff/haysplit.toml model --corner tt,ss,ff` on 2026-12-20 (commit 37e8ee3, the
-MDAC from its extracted layout, the sub-ADC, bias and phase generator from their schematics):
+MDAC from its extracted layout, the sub-ADC, bias and phase generator from their schematics).
+The CI run of 2026-12-21 (commit 458fd27) printed the same SNDR, SFDR, trim lengths and gain
+agreements; its runs took 5.9 to 6.9 minutes there, sharing the cores.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
