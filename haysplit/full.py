@@ -65,6 +65,17 @@ def gain_errors(inputs, dac_codes, residues, vref):
     return float(gain - 1), float(dac_gain - 1)
 
 
+def mode_gain_errors(inputs, dac_codes, modes, residues, vref):
+    """gain_errors of the plain and the shifted conversions apart: {"plain": (g, h), "shifted": (g, h)}."""
+    inputs, dac_codes, residues = (np.asarray(values, dtype=float) for values in (inputs, dac_codes, residues))
+    modes = np.asarray(modes, dtype=bool)
+    errors = {}
+    for shifted, name in ((False, "plain"), (True, "shifted")):
+        chosen = modes == shifted
+        errors[name] = gain_errors(inputs[chosen], dac_codes[chosen], residues[chosen], vref)
+    return errors
+
+
 def onchip_reference(waves, pairs):
     """VREFP - VREFN at the macro, averaged over the conversions taken."""
     window = (waves.time >= pairs[0][0]) & (waves.time <= pairs[-1][1])
@@ -87,9 +98,7 @@ def measure(waves, settle=40e-9, skip=2):
         figures[f"error_{half}_lsb"] = error
         figures[f"slope_{half}_lsb_per_mv"] = slope * 1e-3
         errors.append(error)
-        for shifted, name in ((False, "plain"), (True, "shifted")):
-            chosen = modes == shifted
-            gain, dac_gain = gain_errors(inputs[chosen], dac_codes[chosen], residues[chosen], vref)
+        for name, (gain, dac_gain) in mode_gain_errors(inputs, dac_codes, modes, residues, vref).items():
             figures[f"gain_error_{half}_{name}_pct"] = 100 * gain
             figures[f"dac_gain_error_{half}_{name}_pct"] = 100 * dac_gain
             worst_gains.append(abs(100 * gain))

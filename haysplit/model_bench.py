@@ -364,12 +364,9 @@ def half_run(path):
 def transistor_half(corner):
     """Interstage gain error of the transistor MDAC in each mode, and the on-chip reference."""
     corner.simulate("half", deck_body(DECKS / "half.sp"))
-    vref, (inputs, dac_codes, modes, residues) = half_run(corner.folder / "half.dat")
-    gains = {}
-    for shifted, name in ((False, "plain"), (True, "shifted")):
-        chosen = modes == shifted
-        gains[name] = full.gain_errors(inputs[chosen], dac_codes[chosen], residues[chosen], vref)[0]
-    return vref, gains, (inputs, dac_codes, modes, residues)
+    vref, conversions = half_run(corner.folder / "half.dat")
+    gains = {name: gain for name, (gain, _) in full.mode_gain_errors(*conversions, vref).items()}
+    return vref, gains, conversions
 
 
 MODEL_SOURCES = ["model/half.sv", "model/backend.sv", "rtl/trim_engine.sv"]
@@ -414,12 +411,9 @@ def model_gain_errors(folder, parameters, transistor):
     rows = np.loadtxt(folder / "gain_residues.txt", ndmin=2)
     if rows.shape != (len(inputs), 4):
         raise BenchError("the model's gain run wrote the wrong number of residues")
-    dac_codes = np.array([codes.dac_code(int(count), bool(mode)) for mode, count in rows[:, 1:3]])
-    gains = {}
-    for shifted, name in ((False, "plain"), (True, "shifted")):
-        chosen = rows[:, 1] == int(shifted)
-        gains[name] = full.gain_errors(rows[chosen, 0], dac_codes[chosen], rows[chosen, 3], parameters["vref_v"])[0]
-    return gains
+    dac_codes = [codes.dac_code(int(count), bool(mode)) for mode, count in rows[:, 1:3]]
+    errors = full.mode_gain_errors(rows[:, 0], dac_codes, rows[:, 1] == 1, rows[:, 3], parameters["vref_v"])
+    return {name: gain for name, (gain, _) in errors.items()}
 
 
 def trim_run(folder, program, name, parameters_path, errors_path):
