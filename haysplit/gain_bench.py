@@ -1,9 +1,7 @@
 """OTA open-loop gain across the output range at one corner, each point solved on its own."""
 
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 from . import model_bench
 
@@ -14,9 +12,7 @@ NAMES = ("minus_0p6", "minus_0p3", "zero", "plus_0p3", "plus_0p6")
 
 def main():
     try:
-        corner = model_bench.Corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_VDD"],
-                                    os.environ["SIGNOFF_TEMP"])
+        corner = model_bench.Corner.from_environment()
         outputs, common, gains = model_bench.gain_points(corner)
     except KeyError as missing:
         print(f"error: the gain bench needs {missing} from signoff", file=sys.stderr)

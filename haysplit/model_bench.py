@@ -44,6 +44,12 @@ class Corner:
         self.vdd = float(vdd)
         self.cells = self.netlist.read_text()
 
+    @classmethod
+    def from_environment(cls):
+        """The corner that signoff hands a command bench; a missing variable raises KeyError."""
+        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                   os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"])
+
     def deck(self, name, body):
         text = "\n".join([f"haysplit model bench: {name}", f'.include "{self.header}"', f'.include "{self.netlist}"',
                           body, f".param vdd={self.vdd}", ".end", ""])
@@ -504,9 +510,8 @@ def main(argv=None):
     parser.add_argument("--blocks-only", action="store_true", help="stop after the block runs and the parameters")
     options = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner = Corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, os.environ["SIGNOFF_VDD"],
-                        os.environ["SIGNOFF_TEMP"])
+        corner = Corner.from_environment()
+        folder = corner.folder
         parameters, figures, transistor_gains, transistor = block_parameters(corner)
         write_parameters(folder / "params.txt", parameters)
         if not options.blocks_only:
