@@ -1,6 +1,15 @@
 # One half's MDAC on the kit's PCells and standard cells, written to one GDS
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes each preprocessed PCell module to <temp>/<name>_pre.py and
+# removes it after loading; two drawings started at once in the shared /tmp remove each
+# other's files (a fault build beside the main build). Each drawing gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="mdac-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 KLAYOUT_PYTHON = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KLAYOUT_PYTHON, KLAYOUT_PYTHON + "/pycell4klayout-api/source/python"]
