@@ -79,7 +79,7 @@ ERRORS ?= tests/cases/errors_three_sigma.txt
 INPUT ?= build/model/sine.txt
 CYCLES ?= 409
 MODEL_ARGS ?=
-MODEL_SOURCES := model/half.sv model/backend.sv model/haysplit_model.sv rtl/trim_engine.sv
+MODEL_SOURCES := model/half.sv model/backend.sv model/haysplit_model.sv rtl/clock_gate.sv rtl/trim_engine.sv
 
 build/model/haysplit_model: $(MODEL_SOURCES)
 	@mkdir -p build/model

@@ -6,7 +6,9 @@ export DESIGN_NICKNAME = trim_engine
 export PLATFORM = ihp-sg13g2
 
 # sources
-export VERILOG_FILES ?= $(TRIM_FLOW_DIR)/../rtl/trim_engine.sv
+export VERILOG_FILES ?= $(TRIM_FLOW_DIR)/../rtl/clock_gate.sv $(TRIM_FLOW_DIR)/../rtl/trim_engine.sv
+# the engine's clock gates become the kit's latch clock gate (the platform's OPENROAD_CLKGATE)
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(TRIM_FLOW_DIR)/constraint.sdc
 
@@ -40,13 +42,12 @@ export POST_CTS_TCL = $(TRIM_FLOW_DIR)/post_cts.tcl
 export MAKE_TRACKS = $(TRIM_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(TRIM_FLOW_DIR)/fastroute.tcl
 
-# Filler cells go in before detailed routing, and without decaps.
+# Filler cells without decaps, placed after detailed routing as the stock flow does, so that the
+# antenna repair after routing finds free sites for its diodes.
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
-export PRE_DETAIL_ROUTE_TCL = $(TRIM_FLOW_DIR)/fill.tcl
 
-# Full rows leave no room for diodes after routing. Diodes go in at global routing, again with
-# a margin after it (post_grt.tcl), and what remains is counted by run.sh.
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+# Diodes go in at global routing with a margin (post_grt.tcl), and the stock repair after
+# detailed routing takes what remains; run.sh counts anything left after it.
 export POST_GLOBAL_ROUTE_TCL = $(TRIM_FLOW_DIR)/post_grt.tcl
 
 # per-corner slack, violations and power for run.sh

@@ -12,9 +12,9 @@ from . import estimator
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES_DIR = os.path.join(ROOT, "tests", "cases")
-MODEL_SOURCES = ["model/half.sv", "model/backend.sv", "rtl/trim_engine.sv", "rtl/tb/record_tb.sv"]
-REPLAY_SOURCES = ["rtl/trim_engine.sv", "rtl/tb/engine_tb.sv"]
-RESET_SOURCES = ["rtl/trim_engine.sv", "rtl/tb/reset_tb.sv"]
+MODEL_SOURCES = ["model/half.sv", "model/backend.sv", "rtl/clock_gate.sv", "rtl/trim_engine.sv", "rtl/tb/record_tb.sv"]
+REPLAY_SOURCES = ["rtl/clock_gate.sv", "rtl/trim_engine.sv", "rtl/tb/engine_tb.sv"]
+RESET_SOURCES = ["rtl/clock_gate.sv", "rtl/trim_engine.sv", "rtl/tb/reset_tb.sv"]
 RUN_LIMIT_S = 600
 
 CYCLES = 409

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -375,7 +376,7 @@ def transistor_half(corner):
     return vref, gains, conversions
 
 
-MODEL_SOURCES = ["model/half.sv", "model/backend.sv", "rtl/trim_engine.sv"]
+MODEL_SOURCES = ["model/half.sv", "model/backend.sv", "rtl/clock_gate.sv", "rtl/trim_engine.sv"]
 PATTERNS = {"pattern": "tests/cases/errors_three_sigma.txt", "swapped": "tests/cases/errors_three_sigma_swapped.txt"}
 SINE_CYCLES = 409
 SINE_POINTS = 4096
@@ -476,16 +477,29 @@ def write_parameters(path, parameters):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# The block runs share nothing but the netlist, so they go side by side, this many at once, each
+# ngspice on one thread: the half's transient (about 3 minutes) beside the thresholds and the gain
+# sweep (1.5 minutes each) beside the short ones. The bench's CPU time stays that of one core.
+BLOCK_RUNS_AT_ONCE = 3
+
+
+def block_runs(corner):
+    """The results of every block run of the corner, longest started first."""
+    runs = {"half": transistor_half, "thresholds": thresholds, "gains": ota_gain, "caps": array_capacitors,
+            "noise": noise, "offset": ota_offset, "loop": loop_time_constant}
+    with ThreadPoolExecutor(BLOCK_RUNS_AT_ONCE) as pool:
+        futures = {name: pool.submit(run, corner) for name, run in runs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
 def block_parameters(corner):
     """Every block run of the corner, and the model's parameters taken from them."""
     figures = {}
-    caps = array_capacitors(corner)
-    gains = ota_gain(corner)
-    noise_values = noise(corner)
-    offset = ota_offset(corner)
-    tau_ns, loop = loop_time_constant(corner)
-    plain, shifted = thresholds(corner)
-    vref, transistor_gains, transistor = transistor_half(corner)
+    results = block_runs(corner)
+    caps, gains, noise_values, offset = results["caps"], results["gains"], results["noise"], results["offset"]
+    tau_ns, loop = results["loop"]
+    plain, shifted = results["thresholds"]
+    vref, transistor_gains, transistor = results["half"]
     ctot = noise_values["summing_node_ff"]
     parameters = {
         "vref_v": vref,

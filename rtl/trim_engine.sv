@@ -56,13 +56,18 @@ module trim_engine #(parameter int LATENCY = 4) (
     return value[11:0];
   endfunction
 
+  // Outside a trim only the pin watch is clocked. Every other register changes only on
+  // trim_start's edge or while the engine is busy, and the sub-cell store only where it sorts a
+  // sample in or stores a jump, so two clock gates stop their clocks elsewhere (power budget).
+  logic run_clk, store_clk;
+
   // Codes and modes wait LATENCY conversions for their backend words
 
   logic [LATENCY-1:0][13:0] line;
   logic [5:0] late_code_a, late_code_b;
   logic late_mode_a, late_mode_b;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge run_clk or negedge rst_n)
     if (!rst_n) line <= '0;
     else begin
       line[0] <= {mode_q_b, mode_q_a, code_b, code_a};
@@ -84,6 +89,8 @@ module trim_engine #(parameter int LATENCY = 4) (
   assign mode_change = mode_q_a != mode_previous_a || mode_q_b != mode_previous_b;
   assign same_mode = mode_q_a == mode_q_b;
   assign busy = state != IDLE;
+
+  clock_gate run_gate (.clk, .enable(start || busy), .gated(run_clk));
 
   // Sorting
 
@@ -297,7 +304,7 @@ module trim_engine #(parameter int LATENCY = 4) (
 
   // Control
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge run_clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
       trim_done <= 1'b0;
@@ -409,7 +416,7 @@ module trim_engine #(parameter int LATENCY = 4) (
   assign accumulate = state == COLLECT && !start && !mode_change && !same_mode && !all_full
                       && elapsed != 16'hFFFF && discard == 0;
 
-  always_ff @(posedge clk) begin
+  always_ff @(posedge run_clk) begin
     step <= step + 3'd1;
 
     if (load) begin
@@ -458,7 +465,9 @@ module trim_engine #(parameter int LATENCY = 4) (
 
   // Sub-cell store
 
-  always_ff @(posedge clk) begin
+  clock_gate store_gate (.clk, .enable(start || accumulate || state == JUMP_STORE), .gated(store_clk));
+
+  always_ff @(posedge store_clk) begin
     if (start) begin
       seen <= '0;
       for (int i = 0; i < SUBCELLS; i++) filled[i] <= '0;

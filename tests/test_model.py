@@ -8,7 +8,7 @@ from haysplit import sine, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SOURCES = ["model/half.sv", "model/backend.sv", "model/haysplit_model.sv", "rtl/trim_engine.sv"]
+SOURCES = ["model/half.sv", "model/backend.sv", "model/haysplit_model.sv", "rtl/clock_gate.sv", "rtl/trim_engine.sv"]
 
 
 def compile_model(out, sources):
