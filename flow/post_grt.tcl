@@ -1,6 +1,6 @@
-# Antenna diodes with a margin, because the repair after detailed routing finds no free site in
-# the filled rows. Diodes load their nets, so the design is repaired again for fanout, with the
-# global routes of the nets that it touches redone.
+# Antenna diodes with a margin at global routing, so that the stock repair after detailed
+# routing has few nets left. Diodes load their nets, so the design is repaired again for fanout,
+# with the global routes of the nets that it touches redone.
 repair_antennas -ratio_margin 30 -iterations 3
 global_route -start_incremental
 repair_design

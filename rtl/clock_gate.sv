@@ -6,7 +6,7 @@ module clock_gate (
   output logic gated
 );
 `ifdef SYNTHESIS
-  OPENROAD_CLKGATE cell (.CK(clk), .E(enable), .GCK(gated));
+  OPENROAD_CLKGATE icg (.CK(clk), .E(enable), .GCK(gated));
 `else
   logic held;
   always_latch if (!clk) held = enable;
