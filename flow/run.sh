@@ -83,6 +83,7 @@ for corner in slow fast; do
     'BEGIN { m = a < b ? a : b; if (w != "" && w < m) m = w; print m }')
   if [ "$corner" = slow ]; then
     power_w=$(read_number <(echo "$block") power_w)
+    idle_power_w=$(read_number <(echo "$block") idle_power_w)
   fi
 done
 
@@ -97,3 +98,4 @@ echo "flow took $minutes minutes"
 echo "violations = $(( route_drc + antenna_nets + antenna_pins + slew + capacitance + fanout ))"
 echo "worst_slack_ns = $worst"
 awk -v watts="$power_w" 'BEGIN { printf "power_mw = %.4f\n", watts * 1000 }'
+awk -v watts="$idle_power_w" 'BEGIN { printf "idle_power_mw = %.4f\n", watts * 1000 }'

@@ -2,7 +2,7 @@
 
 The trim engine (`rtl/trim_engine.sv`) is synthesised, placed and routed by the stock
 OpenROAD flow (ORFS, in `$FLOW_HOME`) on its ihp-sg13g2 platform. We keep the flow as installed
-and give it only a design configuration, the constraints and four short Tcl hooks, all under
+and give it only a design configuration, the constraints and five short Tcl hooks, all under
 `flow/`. One script, `flow/run.sh`, runs the flow into the folder it is given and then reads
 the final reports.
 
@@ -62,14 +62,15 @@ rst_n is timed as a data input, so its recovery and removal checks stay in.
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | timing repair after the tree runs with the constraints read again (`::clock_tree_built` set), then detailed placement |
 | MAKE_TRACKS | `flow/make_tracks.tcl` | Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y, on the cells' own grid |
 | FASTROUTE_TCL | `flow/fastroute.tcl` | layer adjustment 0.3 in place of the platform's 0.05 |
-| FILL_CELLS, PRE_DETAIL_ROUTE_TCL | fill_8 to fill_1, `flow/fill.tcl` | no decap cells, and the fillers go in before detailed routing, after a last antenna repair with a margin of 30% |
-| SKIP_ANTENNA_REPAIR_POST_DRT | 1 | the repair after routing finds no free site in filled rows (notes, Flow: antenna diodes into filled rows) |
+| FILL_CELLS | fill_8 to fill_1 | no decap cells; the fillers go in after detailed routing and the stock antenna repair after it, as in the stock flow (notes, Flow: antenna diodes into filled rows) |
+| POST_GLOBAL_ROUTE_TCL | `flow/post_grt.tcl` | antenna diodes with a margin of 30% right after global routing, then a fanout repair of the nets they load, so that the repair after routing has few nets left |
+| VERILOG_DEFINES | `-D OPENROAD_CLKGATE` | the engine's two clock gates become the kit's latch clock gate `sg13g2_lgcp_1` through the platform's `OPENROAD_CLKGATE` |
 
 A few of these need a word. The platform's tracks miss the cells' grid (sites of 0.48 um, rows
 of 3.78 um, pins on the 0.48 um columns), so ours follow it. The constraints are read again after clock tree synthesis because the path to
 the constraints (`SDC_FILE`) is no longer set at that point, so the configuration passes it as
-`TRIM_SDC_FILE`. The stock flow places filler cells after detailed routing. Placed before it,
-the router sees them and the rows come out clean.
+`TRIM_SDC_FILE`. Filler cells go in after detailed routing, as in the stock flow: placed before
+it (the first three runs), they left the antenna repair after routing no free site.
 
 The platform's core margin of 17.5 um is kept, because its power ring does not fit in less.
 

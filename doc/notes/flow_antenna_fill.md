@@ -14,3 +14,14 @@ seven gate inputs and six antenna diodes, all of them from the repairs at global
 The repair with the margin now runs right after global routing (`flow/post_grt.tcl`), followed
 by a fanout repair of the nets that the diodes loaded, with their global routes redone. Any
 violation that remains after detailed routing is still counted in `violations`.
+
+That third run still ended with three antenna nets and their pins (6 violations), because with
+the rows filled before detailed routing no repair could follow the route. The fourth run
+(`NUM_CORES=6 bash flow/run.sh`, 2026-12-21, settings otherwise as the third) went back to the
+stock order: no filler before routing, the stock antenna repair after detailed routing, the
+fillers after it. The route was clean after four passes with the same 4,243 violations in the
+first; the repair then found 3 antenna violations, inserted 3 diodes into free sites, and the
+incremental route was clean after four more passes; the antenna check after it found 0 nets
+and 0 pins, and slew, capacitance and fanout were clean: `violations = 0`, worst slack
+0.088 ns, 24.2 minutes. The margin repair at global routing stays, so that the repair after
+routing has few nets to mend.
