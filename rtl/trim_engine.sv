@@ -56,10 +56,12 @@ module trim_engine #(parameter int LATENCY = 4) (
     return value[11:0];
   endfunction
 
-  // Outside a trim only the pin watch is clocked. Every other register changes only on
-  // trim_start's edge or while the engine is busy, and the sub-cell store only where it sorts a
-  // sample in or stores a jump, so two clock gates stop their clocks elsewhere (power budget).
-  logic run_clk, store_clk;
+  // Outside a trim only the pin watch is clocked: every other register changes only on
+  // trim_start's edge or while the engine is busy, and a clock gate stops them elsewhere. In the
+  // sub-cell store each register group has a clock gate of its own, opened only in the cycle
+  // that writes it, and one shared write bus, so that a trim clocks one sub-cell a conversion
+  // and not all 26 (power budget).
+  logic run_clk;
 
   // Codes and modes wait LATENCY conversions for their backend words
 
@@ -105,12 +107,10 @@ module trim_engine #(parameter int LATENCY = 4) (
   logic restart, upper;
   logic [4:0] target;
 
-  logic signed [13:0] sum_a [SUBCELLS];
-  logic signed [13:0] sum_b [SUBCELLS];
-  logic [3:0] filled [SUBCELLS];
-  logic signed [8:0] lowest [CELLS];
-  logic signed [8:0] highest [CELLS];
-  logic signed [8:0] split [CELLS];
+  // the store's read views, packed, so that each element is a plain wire from its own register
+  logic [SUBCELLS-1:0][13:0] sum_a, sum_b;
+  logic [SUBCELLS-1:0][3:0] filled;
+  logic [CELLS-1:0][8:0] lowest, highest, split;
   logic [CELLS-1:0] seen;
   logic all_full;
 
@@ -120,15 +120,15 @@ module trim_engine #(parameter int LATENCY = 4) (
   assign word_b = word(count_b, late_mode_b, be_b);
   assign region = {1'b0, count_a} + {1'b0, count_b};
   assign plain = a_plain ? be_a : be_b;
-  assign low_new = seen[region] && lowest[region] < plain ? lowest[region] : plain;
-  assign high_new = seen[region] && highest[region] > plain ? highest[region] : plain;
+  assign low_new = seen[region] && $signed(lowest[region]) < plain ? lowest[region] : plain;
+  assign high_new = seen[region] && $signed(highest[region]) > plain ? highest[region] : plain;
   assign span = 10'(low_new) + 10'(high_new);
   assign middle = 9'(span >>> 1);
 
   // A cell starts its sums afresh whenever the middle of its range leaves the split they were
   // sorted by, because a locked sine drifts slowly through a cell and the first samples would
   // otherwise all land on one side of a split that is still moving.
-  assign shift = 10'(middle) - 10'(split[region]);
+  assign shift = 10'(middle) - 10'($signed(split[region]));
   assign restart = !seen[region] || shift > 10'sd2 || shift < -10'sd2;
   assign split_now = restart ? middle : split[region];
   assign upper = plain > split_now;
@@ -465,30 +465,60 @@ module trim_engine #(parameter int LATENCY = 4) (
 
   // Sub-cell store
 
-  clock_gate store_gate (.clk, .enable(start || accumulate || state == JUMP_STORE), .gated(store_clk));
+  // A sample goes into its target sub-cell unless that is full and its split stays; a restart
+  // also empties the cell's other sub-cell. A jump replaces the sum of its boundary's sub-cell.
+  logic full_target, sibling_empties;
+  logic [4:0] sibling, jump_target;
+  logic signed [13:0] sum_a_write, sum_b_write;
+  logic [3:0] filled_write;
 
-  always_ff @(posedge store_clk) begin
-    if (start) begin
-      seen <= '0;
-      for (int i = 0; i < SUBCELLS; i++) filled[i] <= '0;
-    end else if (accumulate) begin
-      seen[region] <= 1'b1;
-      lowest[region] <= low_new;
-      highest[region] <= high_new;
-      split[region] <= split_now;
-      if (restart) begin
-        filled[{region, !upper}] <= '0;
-        filled[target] <= 4'd1;
-        sum_a[target] <= 14'(word_a);
-        sum_b[target] <= 14'(word_b);
-      end else if (filled[target] != 4'(SAMPLES)) begin
-        filled[target] <= filled[target] + 4'd1;
-        sum_a[target] <= (filled[target] == 0 ? 14'sd0 : sum_a[target]) + 14'(word_a);
-        sum_b[target] <= (filled[target] == 0 ? 14'sd0 : sum_b[target]) + 14'(word_b);
-      end
+  assign full_target = filled[target] == 4'(SAMPLES);
+  assign sibling = {region, !upper};
+  assign sibling_empties = accumulate && restart;
+  assign jump_target = {index - 4'd1, 1'b0};
+  assign filled_write = restart ? 4'd1 : filled[target] + 4'd1;
+  assign sum_a_write = state == JUMP_STORE ? 14'(jump)
+                     : restart || filled[target] == 0 ? 14'(word_a) : sum_a[target] + 14'(word_a);
+  assign sum_b_write = restart || filled[target] == 0 ? 14'(word_b) : sum_b[target] + 14'(word_b);
+
+  always_ff @(posedge run_clk)
+    if (start) seen <= '0;
+    else if (accumulate) seen[region] <= 1'b1;
+
+  // Each sub-cell's and cell's registers are their own, read through the packed views above.
+  for (genvar i = 0; i < SUBCELLS; i++) begin : subcell
+    logic sorted, jumped, sum_a_clk, sum_b_clk, filled_clk;
+    logic signed [13:0] sum_a_q, sum_b_q;
+    logic [3:0] filled_q;
+    assign sorted = accumulate && target == 5'(i) && (restart || !full_target);
+    assign jumped = state == JUMP_STORE && jump_target == 5'(i);
+
+    clock_gate sum_a_gate (.clk, .enable(sorted || jumped), .gated(sum_a_clk));
+    clock_gate sum_b_gate (.clk, .enable(sorted), .gated(sum_b_clk));
+    clock_gate filled_gate (.clk, .enable(start || sorted || sibling_empties && sibling == 5'(i)),
+                            .gated(filled_clk));
+
+    always_ff @(posedge sum_a_clk) sum_a_q <= sum_a_write;
+    always_ff @(posedge sum_b_clk) sum_b_q <= sum_b_write;
+    always_ff @(posedge filled_clk) filled_q <= sorted ? filled_write : 4'd0;
+    assign sum_a[i] = sum_a_q;
+    assign sum_b[i] = sum_b_q;
+    assign filled[i] = filled_q;
+  end
+
+  for (genvar c = 0; c < CELLS; c++) begin : cell_range
+    logic range_clk;
+    logic signed [8:0] lowest_q, highest_q, split_q;
+    clock_gate range_gate (.clk, .enable(accumulate && region == 4'(c)), .gated(range_clk));
+
+    always_ff @(posedge range_clk) begin
+      lowest_q <= low_new;
+      highest_q <= high_new;
+      split_q <= split_now;
     end
-
-    if (state == JUMP_STORE) sum_a[{index - 4'd1, 1'b0}] <= 14'(jump);
+    assign lowest[c] = lowest_q;
+    assign highest[c] = highest_q;
+    assign split[c] = split_q;
   end
 
 endmodule
