@@ -9,29 +9,32 @@ the final reports.
     make flow                                                   # into build/flow
     signoff sim signoff/haysplit.toml flow --corner tt --out build/sim/flow
 
-`make flow` and the sign-off bench `flow` call the same script, on two and four cores
+`make flow` and the sign-off bench `flow` call the same script, on two cores and on every core
 (`NUM_CORES`). The script needs `$FLOW_HOME` (default `/opt/orfs/flow`) and nothing from the home
 folder, since it points `HOME` into its output folder. The flow's own platform files carry the
 kit's Liberty, LEF and GDS, so no other kit path is read.
 
 ## Figures
 
-The script prints three figures, and it stops with an error, printing none of them, when a
+The script prints four figures, and it stops with an error, printing none of them, when a
 report is missing or a count cannot be read from it.
 
 | figure | what it counts |
 |---|---|
 | violations | detailed-routing DRC violations (metrics of the route step, checked against the entries of `5_route_drc.rpt`), antenna net and pin violations after routing, and max slew, capacitance and fanout violations in the final report |
 | worst_slack_ns | the lowest of setup and hold slack at the slow and fast corners, after extraction, with the 5% derate |
-| power_mw | total power of the engine at the slow corner (1.08 V, 125 C) |
+| power_mw | total power of the engine at the slow corner (1.08 V, 125 C) with its clock gates' enables held high, as through a trim |
+| idle_power_mw | the same with the enables held low, as between trims while the stage converts |
 
 Each corner's setup and hold slack, the die size, the separate counts and the run time are
 printed as plain lines above the figures. The final report step of the flow writes the
 per-corner figures into `reports/.../6_corners.rpt` (`flow/final.tcl`).
 
-The power figure assumes that every data input makes 0.2 transitions per clock cycle and that
-the clock runs at 10 MHz. During a trim the low bits of the codes and backend words change
-more often, but the total is dominated by the clock tree, the registers and, at 125 C, leakage.
+The power figures assume that every data input makes 0.2 transitions per clock cycle and that
+the clock runs at 10 MHz, and the timer carries these activities through the logic. `flow/final.tcl`
+finds the engine's clock gates (`sg13g2_lgcp_1`) and sets their enables to a constant 1 for
+power_mw, which clocks every gated register every cycle and so bounds a trim from above (a trim
+really opens one sub-cell's gates a conversion), and to a constant 0 for idle_power_mw.
 
 ## Constraints
 

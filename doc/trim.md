@@ -68,9 +68,26 @@ After reset the offsets are 0, the slope is 1.0 (16'h8000) and both flags are lo
 | control | state, start and mode history, conversion counter, discard counter, plain-half bit | about 40 |
 | outputs | offsets, slope, flags | 186 |
 
-Yosys (`yosys -p 'read_slang rtl/trim_engine.sv; synth -top trim_engine; stat'`, 2026-12-20)
-maps it to 10201 generic cells, 1693 of them flip-flops. The sums and ranges hold most of them,
-and the read and write ports of the sums most of the rest.
+Yosys (`yosys -p 'read_liberty -lib LIB; read_slang -D OPENROAD_CLKGATE rtl/clock_gate.sv
+rtl/trim_engine.sv $FLOW_HOME/platforms/ihp-sg13g2/cells_clkgate.v --top trim_engine; synth -top
+trim_engine -flatten; stat'`, with LIB the platform's typical Liberty, 2026-12-21) maps it to 10179
+generic cells, 1695 of them flip-flops and 92 of them the kit's latch clock gate. The sums and
+ranges hold most of the flip-flops, and their read ports most of the rest.
+
+## Clock gating
+
+Outside a trim the engine only watches its pins. Every register but the pin watch (trim_start's
+and the mode bits' previous values) changes only on trim_start's rising edge or while the engine
+is busy, so one clock gate (`rtl/clock_gate.sv`: a latch that holds the enable while the clock is
+low, then an AND) stops them between trims. Inside a trim the store is written one sub-cell a
+conversion, so each sub-cell's S_a, S_b and count and each cell's range has a gate of its own,
+opened only in the cycle that writes it, and all of them load from one shared write bus: 91 gates
+in the store, one outside it. In the flow the gate is the platform's `OPENROAD_CLKGATE`, which
+maps to the kit's `sg13g2_lgcp_1`; in simulation it is the same latch and AND, so the engine's
+bench and reset test run through the gates. The gated engine gives the estimator's coefficients
+bit for bit in every case of the engine bench (`signoff sim signoff/haysplit.toml engine --corner
+tt`, 2026-12-21), with the same conversion counts as before the gates. Its power from the flow
+is in the page Trim engine hardening.
 
 ## Checks and errors
 
