@@ -46,12 +46,9 @@ export FASTROUTE_TCL = $(TRIM_FLOW_DIR)/fastroute.tcl
 # antenna repair after routing finds free sites for its diodes.
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
 
-# Diodes go in at global routing with a margin (post_grt.tcl). After detailed routing our own
-# repair (post_drt.tcl) takes what remains, jumpers before diodes, in place of the stock one;
-# run.sh counts anything left after it.
+# Diodes go in at global routing with a margin (post_grt.tcl), and the stock repair after
+# detailed routing takes what remains; run.sh counts anything left after it.
 export POST_GLOBAL_ROUTE_TCL = $(TRIM_FLOW_DIR)/post_grt.tcl
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
-export POST_DETAIL_ROUTE_TCL = $(TRIM_FLOW_DIR)/post_drt.tcl
 
 # per-corner slack, violations and power for run.sh
 export POST_FINAL_REPORT_TCL = $(TRIM_FLOW_DIR)/final.tcl

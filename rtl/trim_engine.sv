@@ -58,10 +58,11 @@ module trim_engine #(parameter int LATENCY = 4) (
 
   // Outside a trim only the pin watch is clocked: every other register changes only on
   // trim_start's edge or while the engine is busy, and a clock gate stops them elsewhere. In the
-  // sub-cell store each register group has a clock gate of its own behind that one, opened only
-  // in the cycle that writes it, and one shared write bus, so that a trim clocks one sub-cell a
-  // conversion and not all 26, and between trims not even the store's gates see the clock
-  // (power budget).
+  // sub-cell store each register group has a clock gate of its own, opened only in the cycle
+  // that writes it, and one shared write bus, so that a trim clocks one sub-cell a conversion
+  // and not all 26 (power budget). The store's gates take the free-running clock: behind the
+  // run gate they cost 0.12 mW less between trims, but the route then ended with two nets over
+  // the fanout limit (notes, Trim engine: power).
   logic run_clk;
 
   // Codes and modes wait LATENCY conversions for their backend words
@@ -494,9 +495,9 @@ module trim_engine #(parameter int LATENCY = 4) (
     assign sorted = accumulate && target == 5'(i) && (restart || !full_target);
     assign jumped = state == JUMP_STORE && jump_target == 5'(i);
 
-    clock_gate sum_a_gate (.clk(run_clk), .enable(sorted || jumped), .gated(sum_a_clk));
-    clock_gate sum_b_gate (.clk(run_clk), .enable(sorted), .gated(sum_b_clk));
-    clock_gate filled_gate (.clk(run_clk), .enable(start || sorted || sibling_empties && sibling == 5'(i)),
+    clock_gate sum_a_gate (.clk, .enable(sorted || jumped), .gated(sum_a_clk));
+    clock_gate sum_b_gate (.clk, .enable(sorted), .gated(sum_b_clk));
+    clock_gate filled_gate (.clk, .enable(start || sorted || sibling_empties && sibling == 5'(i)),
                             .gated(filled_clk));
 
     always_ff @(posedge sum_a_clk) sum_a_q <= sum_a_write;
@@ -510,7 +511,7 @@ module trim_engine #(parameter int LATENCY = 4) (
   for (genvar c = 0; c < CELLS; c++) begin : cell_range
     logic range_clk;
     logic signed [8:0] lowest_q, highest_q, split_q;
-    clock_gate range_gate (.clk(run_clk), .enable(accumulate && region == 4'(c)), .gated(range_clk));
+    clock_gate range_gate (.clk, .enable(accumulate && region == 4'(c)), .gated(range_clk));
 
     always_ff @(posedge range_clk) begin
       lowest_q <= low_new;

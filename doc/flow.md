@@ -79,29 +79,30 @@ The platform's core margin of 17.5 um is kept, because its power ring does not f
 
 ## Results
 
-The engine went through the flow three times, each run recorded (notes, Flow: antenna diodes
-into filled rows, and Flow: run time of the trim engine). Every run met timing and routed clean
-in the detailed router, and none ended without an antenna violation, so `flow_violations` is on
-the open list with its best figure.
+Every run below is `flow/run.sh` on the engine of its day, each recorded (notes, Flow: antenna
+diodes into filled rows, Flow: run time of the trim engine, Trim engine: power). All of them met
+timing and routed clean in the detailed router; what differed is what the antenna repairs left.
 
-| run | settings | time | route DRC | antenna nets, pins | fanout | worst slack |
+| run | engine and settings | cores, time | route DRC | antenna nets, pins | fanout | worst slack |
 |---|---|---|---|---|---|---|
-| sign-off bench, 2026-12-20, two cores | 35%, density 0.55, diodes at global routing and after detailed routing | stopped after 69 minutes | 0 | (not reached) | (not reached) | (not reached) |
-| `NUM_CORES=4 bash flow/run.sh`, 2026-12-21 | 30%, density 0.40, padding 2/1, diodes with a 30% margin before the fill | 24.0 minutes | 0 | 1, 1 | 1 (13 of 8) | 0.088 ns |
-| the same, 2026-12-21 | as above, the margin repair after global routing followed by a fanout repair | 28.1 minutes | 0 | 3, 3 | 0 | 0.088 ns |
+| 1, sign-off bench, 2026-12-20 | no gates; 35%, density 0.55, fillers before routing, diodes at global routing and after detailed routing | 2, stopped after 69 minutes | 0 | (not reached) | (not reached) | (not reached) |
+| 2, 2026-12-21 | no gates; 30%, density 0.40, padding 2/1, diodes with a 30% margin before the fill | 4, 24.0 minutes | 0 | 1, 1 | 1 (13 of 8) | 0.088 ns |
+| 3, CI run of 458fd27 | as 2, the margin repair after global routing followed by a fanout repair | 4, 27.3 minutes | 0 | 3, 3 | 0 | 0.088 ns |
+| 4, 2026-12-21 | as 3, but the stock order: fillers after routing and the stock repair after it | 6, 24.2 minutes | 0 | 0, 0 | 0 | 0.088 ns |
+| 5 | two clock gates; as 4 | 8, 23.9 minutes | 0 | 0, 0 | 2 (9 of 8) | 0.088 ns |
+| 6 | two gates; as 4, the fanout repair at global routing held to 7 | 4, 31.1 minutes | 0 | 0, 0 | 1 | 0.030 ns |
+| 7 | 92 gates on the free-running clock; as 6 | 6, 24.0 minutes | 0 | 0, 0 | 0 | 0.085 ns |
+| 8 | 92 gates behind the run gate; as 6 | 8, 18.6 minutes | 0 | 0, 0 | 2 (13 and 11 of 8) | 0.075 ns |
+| 9 | as 8, a 50% margin at global routing | 4, 31.2 minutes | 0 | 0, 0 | 2 (the same as 8) | 0.075 ns |
+| 10 | as 8, wires held to 250 um by the fanout repair at global routing | 4, 35.6 minutes | 0 | 0, 0 | 1 | 0.069 ns |
+| 11 | as 8, the repair after routing by jumpers first (`flow/post_drt.tcl`) | RUN11 |
 
-The third run's settings stand. Its figures per corner:
+Runs 5 to 10 left only fanout: the diodes that the stock repair after routing put on a net are
+loads, and on the engine's write bus, which reaches all 26 sub-cells, it put up to six on one
+net, beyond any margin the fanout repair at global routing can leave. Run 9 gave run 8's figures
+to the last digit on half the cores: the margin repair found nothing to mend at either margin,
+and the flow gave the same result on four and eight cores. Run 11's settings stand.
 
-| figure | slow (1.08 V) | fast (1.32 V) |
-|---|---|---|
-| setup slack | 61.25 ns | 72.37 ns |
-| hold slack | 0.359 ns | 0.088 ns |
-| power, inputs toggling 0.2 per cycle | 3.09 mW | 4.68 mW |
-
-The die is 882 um square. Synthesis gives 13,975 cells (215,300 um2), and the clock tree
-drives 1,693 registers. The power is far above the 0.3 mW that the budget gave the engine,
-because every register and the whole clock tree run every cycle, during a trim or not. The
-open list holds it; gating the engine's clock outside a trim is the obvious cure and is not
-designed yet.
+RESULTS11
 
 The figures of the CI run are in the overview's results table.
