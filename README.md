@@ -180,9 +180,9 @@ the open list, `signoff/pending`, which CI prints.
 
 ## Open items
 
-Everything not met stands in `signoff/pending`, which CI prints. The one failing row is
-`flow_violations`: the trim engine routes clean, but three antenna nets remain after detailed
-routing, after three recorded runs. The engine also draws about ten times its power budget,
-because its clock runs all the time, and CI took 63 minutes against 60. The rest are the
-engine bench's listed miss at -1.5 dBFS, the trim length at ss and ff against the stretch row,
-and three run times or design aims above their plan.
+Everything not met stands in `signoff/pending`, which CI prints. No row of the specification
+fails. The trim engine, with its clock gated, still draws seven times its power budget through a
+trim (2.15 mW at the flow's slow corner against 0.3 mW), though only 0.334 mW between trims; CI
+takes longer than the 30 minutes aimed at. The rest are the engine bench's listed miss at
+-1.5 dBFS, the trim length at ss and ff against the stretch row, and three run times or design
+aims above their plan.

@@ -95,14 +95,30 @@ timing and routed clean in the detailed router; what differed is what the antenn
 | 8 | 92 gates behind the run gate; as 6 | 8, 18.6 minutes | 0 | 0, 0 | 2 (13 and 11 of 8) | 0.075 ns |
 | 9 | as 8, a 50% margin at global routing | 4, 31.2 minutes | 0 | 0, 0 | 2 (the same as 8) | 0.075 ns |
 | 10 | as 8, wires held to 250 um by the fanout repair at global routing | 4, 35.6 minutes | 0 | 0, 0 | 1 | 0.069 ns |
-| 11 | as 8, the repair after routing by jumpers first (`flow/post_drt.tcl`) | RUN11 |
+| 11 | as 8, the repair after routing by jumpers first, then diodes | 8, 24.1 minutes | 0 | 0, 0 | 2 (the same as 8) | 0.075 ns |
+| 12 | run 7's engine and settings again | 8, 20.9 minutes | 0 | 0, 0 | 0 | 0.085 ns |
 
-Runs 5 to 10 left only fanout: the diodes that the stock repair after routing put on a net are
-loads, and on the engine's write bus, which reaches all 26 sub-cells, it put up to six on one
-net, beyond any margin the fanout repair at global routing can leave. Run 9 gave run 8's figures
-to the last digit on half the cores: the margin repair found nothing to mend at either margin,
-and the flow gave the same result on four and eight cores. Run 11's settings stand.
+The fourth run, the stock order of fillers and antenna repair, closed the antennas. After it
+only fanout was left, in every run but the seventh: the diodes that the stock repair after
+routing puts on a net are loads, and on the engine's write bus, which reaches all 26 sub-cells,
+it put up to six on one net, beyond any margin that the fanout repair at global routing can
+leave. Run 9 gave run 8's figures to the last digit on half the cores: the margin repair found
+nothing to mend at either margin, and the flow gave the same result on four and eight cores.
+The repair by jumpers in run 11 found the six nets but placed no jumper after routing, so the
+diodes came as before. Run 7 is the one that ended clean, with the store's gates on the
+free-running clock, and its engine and settings stand; run 12 repeated them on eight cores to
+the last digit. Its figures per corner:
 
-RESULTS11
+| figure | slow (1.08 V) | fast (1.32 V) |
+|---|---|---|
+| setup slack | 58.40 ns | 71.25 ns |
+| hold slack | 0.102 ns | 0.085 ns |
+| power through a trim (power_mw) | 2.15 mW | |
+| power between trims (idle_power_mw) | 0.334 mW | |
+
+The die is 837 um square, and synthesis gives 1,695 registers and 92 clock gates. Through a
+trim the engine draws seven times the 0.3 mW that the budget gives it; between trims the
+0.334 mW is what the 92 gate latches on the free-running clock, the pin watch and the inputs'
+switching cost (notes, Trim engine: power). The open list holds the trim figure.
 
 The figures of the CI run are in the overview's results table.

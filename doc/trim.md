@@ -82,7 +82,9 @@ is busy, so one clock gate (`rtl/clock_gate.sv`: a latch that holds the enable w
 low, then an AND) stops them between trims. Inside a trim the store is written one sub-cell a
 conversion, so each sub-cell's S_a, S_b and count and each cell's range has a gate of its own,
 opened only in the cycle that writes it, and all of them load from one shared write bus: 91 gates
-in the store, one outside it. In the flow the gate is the platform's `OPENROAD_CLKGATE`, which
+in the store, one outside it. The store's gates take the free-running clock; behind the run gate
+they would save 0.12 mW between trims, but the flow's route then kept two nets over the fanout
+limit (notes, Trim engine: power). In the flow the gate is the platform's `OPENROAD_CLKGATE`, which
 maps to the kit's `sg13g2_lgcp_1`; in simulation it is the same latch and AND, so the engine's
 bench and reset test run through the gates. The gated engine gives the estimator's coefficients
 bit for bit in every case of the engine bench (`signoff sim signoff/haysplit.toml engine --corner

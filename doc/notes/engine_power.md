@@ -23,15 +23,20 @@ Trim engine hardening):
 | the same, the store's gates fed from the run gate's clock | 92 | 2.11 mW | 0.214 mW |
 
 Through a trim the run gate is open and each store gate one cycle in 26 or 13. The third step
-left 92 gate latches on the free-running clock, which cost more between trims than the two
-gates of the second; fed from the run gate's clock, they are stopped with it. The engine's
-bench gives the estimator's coefficients bit for bit after each step, with the same conversion
-counts.
+left 92 gate latches on the free-running clock, which cost more between trims than the two gates
+of the second; fed from the run gate's clock (fourth step) they stop with it. The engine's bench
+gives the estimator's coefficients bit for bit after each step, with the same conversion counts.
 
-What remains: 2.11 mW through a trim is still seven times the budget's 0.3 mW, so for the 160 us
-of a trim the macro draws about 3.6 mW (the analog stage's 1.46 mW at typical and the engine's
-2.11 mW at the flow's slow corner, since the flow times and powers its slow and fast corners
-only). Between trims the engine's 0.214 mW is inside the budget. The trim figure rests on the
-flow's assumed activity of 0.2 on every input and its spread through the logic, not on a trim's
-own switching; annotating the switching of the engine bench's trims would give a truer figure,
-and has not been done.
+The fourth step does not stand: its route ended with two nets over the fanout limit in every
+run, since the diodes that the antenna repair after routing puts on the long write bus are
+loads, while the third step's route ended clean (page Trim engine hardening, runs 7 to 12). The
+engine is therefore the third step's: 2.15 mW through a trim and 0.334 mW between trims.
+
+What remains: 2.15 mW through a trim is seven times the budget's 0.3 mW, so for the 160 us of a
+trim the macro draws about 3.6 mW (the analog stage's 1.46 mW at typical and the engine's
+2.15 mW at the flow's slow corner, since the flow times and powers its slow and fast corners
+only). The budget counts the engine only while it trims; between trims its 0.334 mW brings the
+macro to about 1.8 mW, inside the specification's 2.8 mW. The trim figure rests on the flow's
+assumed activity of 0.2 on every input and its spread through the logic, not on a trim's own
+switching; annotating the switching of the engine bench's trims would give a truer figure, and
+has not been done.

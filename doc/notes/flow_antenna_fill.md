@@ -25,3 +25,10 @@ incremental route was clean after four more passes; the antenna check after it f
 and 0 pins, and slew, capacitance and fanout were clean: `violations = 0`, worst slack
 0.088 ns, 24.2 minutes. The margin repair at global routing stays, so that the repair after
 routing has few nets to mend.
+
+With the clock-gated engine the same order left no antenna, but the diodes of the repair after
+routing then broke the fanout limit on the long write bus of the sub-cell store (up to six on one
+net). Holding the fanout repair at global routing one load under the limit, a larger margin at
+global routing, a wire-length limit and a repair by jumpers after routing were each tried (page
+Trim engine hardening, runs 6 and 8 to 11); only the engine whose store gates take the
+free-running clock routed clean (runs 7 and 12), and that engine stands.
