@@ -36,10 +36,19 @@ circuits, where every cell is the schematic; the gain bench was then still a dec
 70 C give the worse of the two at each corner.
 
 That CI run took 63.0 minutes on 8 cores and ended SIGNOFF PASS for `signoff/mdac.toml` and
-SIGNOFF OPEN for `signoff/haysplit.toml`: the one row that failed there, `flow_violations`, is on
-the open list. All four planted faults of the macro (a small Miller capacitor, the bias without
+SIGNOFF OPEN for `signoff/haysplit.toml`: the one row that failed there, `flow_violations`, was
+on the open list. All four planted faults of the macro (a small Miller capacitor, the bias without
 its start-up device, narrow second-stage drivers that the model's gain agreement must catch, and
 a sign slip in the trim engine's jumps) and the layout fault of the MDAC were caught.
+
+Since that run the trim engine's clock is gated and the flow's antenna repair follows the stock
+order, and the rows of the engine and the flow come from the runs named in their rows below:
+`flow_violations` is met (0) in the flow's runs 7 and 12 of 2026-12-21 (page Trim engine
+hardening), and the gated engine gives the estimator's coefficients bit for bit in `signoff sim
+signoff/haysplit.toml engine --corner tt` of 2026-12-21. The drawing of the MDAC changed only in
+where the kit's PCell library keeps its temporary files (same geometry), so the extracted rows
+stand. A whole CI run of the current commit was started on 2026-12-21 and had not ended when
+this page was written; it is not quoted here.
 
 | row | limit | tt | ss | ff | schematic tt / ss / ff | status |
 |---|---|---|---|---|---|---|
@@ -47,10 +56,10 @@ a sign slip in the trim engine's jumps) and the layout fault of the MDAC were ca
 | gain_agreement: model's interstage gain against the extracted half's, both modes | at most 0.3% | 0.071 | 0.068 | 0.096 | | met |
 | trim_time (stretch): conversions from trim_start to trim_done, model | at most 1600 | 1593 | 1678 | 1678 | | stretch: met at tt, missed at ss and ff |
 | sfdr (stretch): SFDR after trim, model | at least 70 dB | 74 | 75.54 | 70.84 | | stretch: met |
-| engine_bench: engine coefficients unlike the estimator's, 30 cases | 0 | 0 | | | | met |
-| engine_reset: engine output bits unknown after reset | 0 | 0 | | | | met |
-| flow_violations: the engine after the OpenROAD flow | 0 | 6 | | | | open (6 antenna violations after three recorded runs) |
-| flow_slack: worst setup or hold slack, slow and fast, 5% derate | at least 0 ns | 0.088 | | | | met |
+| engine_bench: engine coefficients unlike the estimator's, 30 cases (gated engine, `signoff sim` of 2026-12-21) | 0 | 0 | | | | met |
+| engine_reset: engine output bits unknown after reset (the same run) | 0 | 0 | | | | met |
+| flow_violations: the engine after the OpenROAD flow (flow run 12 of 2026-12-21) | 0 | 0 | | | | met |
+| flow_slack: worst setup or hold slack, slow and fast, 5% derate (the same run) | at least 0 ns | 0.085 | | | | met |
 | function_tt: largest error of a half's word after its best-fit line | at most 4 LSB | 0.934 | | | 0.61 | met |
 | function: the same at every corner | at most 4 LSB | 0.934 | 1.03 | 0.862 | 0.61 / 0.50 / 0.61 | met |
 | power while converting, analog stage | at most 2.8 mW | 1.46 | | | 1.41 | met |
@@ -84,8 +93,10 @@ three-sigma error pattern and with the same pattern swapped between the halves, 
 takes the worse of the two: capacitor errors at three times the cap_cmim matching, 12 mV
 comparator offsets on top of the measured thresholds, and OTA offsets of +3 and -3 sigma of the
 1.62 mV that Pelgrom gives at each corner. Before the trim the same runs give 59 to 60 dB. The
-trim engine's power from the flow (3.09 mW at the slow corner) is not in the power row, which
-judges the analog stage; with the engine clocked the macro would exceed 2.8 mW (open list).
+trim engine's power is not in the power row, which judges the analog stage. From the flow (run
+12, slow corner) the gated engine draws 0.334 mW between trims, which brings the macro to about
+1.8 mW, and 2.15 mW through a trim, seven times its budget (open list; notes, Trim engine:
+power).
 
 The whole-stage run (`full`) converts 16 levels after three warm-up conversions, with the halves
 in both mode pairings and the mode pins changed in mid-p2, and fits each half's unrounded
@@ -107,7 +118,7 @@ run outside CI with `make crossed`. Their results, failures too, are in the page
 
 Each ngspice run takes one core. The table gives each bench's minutes from its first file to its
 log's last line in the CI run above, added over its runs, as printed by `python3 -m
-haysplit.runtimes build/signoff/haysplit build/signoff/mdac`. The flow runs on four cores, so
+haysplit.runtimes build/signoff/haysplit build/signoff/mdac`. In that run the flow ran on four cores, so
 its 27.3 minutes are about 100 CPU minutes.
 
 | bench | runs | minutes |
@@ -136,6 +147,11 @@ so it starts about 21 minutes in, takes 27 minutes on four cores, and the faults
 it (open list). A model run took 5.9 to 6.9 minutes against the 8 planned and a sub-ADC run 4.6
 to 5.2 against 8; one whole-stage run took 12.4 to 12.5 minutes against 12 and one settling run
 6.5 to 7.7 against 6 (open list). Runs take longer in CI than alone, since they share the cores.
+Since that run the model bench runs its seven block runs three at a time (3.1 minutes at tt
+alone, with the same figures), and the flow runs on every core. The CI run of commit 45bbb79 on
+the project's machine failed because two fault builds drew the MDAC at once in one temporary
+folder; the drawing now keeps a folder of its own (notes, Layout: two drawings at once in one
+temporary folder).
 
 ## Running it
 

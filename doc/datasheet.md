@@ -157,16 +157,18 @@ simulations at the same corner. Rows at 0 and 70 C give the worse of the two at 
 | worst sub-ADC threshold error | at most 25 mV | 1.5 | 1.5 | 1.5 | schematic sub-ADC |
 | outer threshold budget | at most 25 mV | 19.2 | 19.2 | 19.2 | schematic sub-ADC |
 | bootstrapped switch, ss, 0 C | at most 200 ohm | | 147.9 | | extracted |
-| trim engine against its estimator | 0 | 0 | | | RTL in Icarus |
-| trim engine outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
-| flow violations after routing | 0 | 6 (not met) | | | OpenROAD flow |
-| worst slack at the slow and fast corners, 5% derate | at least 0 ns | 0.088 | | | OpenROAD flow |
+| trim engine against its estimator | 0 | 0 | | | gated RTL in Icarus, `signoff sim` of 2026-12-21 |
+| trim engine outputs unknown after reset | 0 | 0 | | | the same run |
+| flow violations after routing | 0 | 0 | | | OpenROAD flow, run 12 of 2026-12-21 |
+| worst slack at the slow and fast corners, 5% derate | at least 0 ns | 0.085 | | | the same flow run |
 
-The power row covers the analog stage. The trim engine adds 3.09 mW at the flow's slow corner
-(4.68 mW at its fast one) while it is clocked, against 0.3 mW in the plan's budget, so the macro
-with its engine running would draw about 4.5 mW. Its clock is not gated outside a trim yet; this
-stands on the open list, as does the flow's antenna count (page Trim engine hardening). The
-model's SNDR before the trim is 59 to 60 dB at the three corners.
+The engine and flow rows come from the runs they name, made after the CI run above on the
+clock-gated engine; a whole CI run of the current commit had not ended when this page was
+written. The power row covers the analog stage. The trim engine, its clock gated, adds 0.334 mW
+between trims at the flow's slow corner, so the macro draws about 1.8 mW while it converts, and
+2.15 mW through a trim, against 0.3 mW in the plan's budget, so for the 160 us of a trim the
+macro draws about 3.6 mW (open list; page Trim engine hardening). The model's SNDR before the
+trim is 59 to 60 dB at the three corners.
 
 ## Plots
 

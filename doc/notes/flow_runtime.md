@@ -23,3 +23,11 @@ in global and one in detailed placement, 30% utilisation in place of 35%) and ga
 four cores. The first routing pass then left 4,244 violations in 3.9 minutes and the route was
 clean after 11.8 minutes, and the whole flow took 24 minutes (`NUM_CORES=4 bash flow/run.sh`,
 2026-12-21, the machine otherwise lightly loaded). The die grew to 882 um square.
+
+The flow bench then asked for every core with `NUM_CORES=$(nproc)`. In the first CI run of that
+setting the flow ran on one thread (`ORD-0030 Using 1 thread(s)` in every step): signoff sets
+`OMP_NUM_THREADS=1` for each run it starts, and `nproc` obeys that variable. The run was stopped
+once this was seen. The bench now counts the cores with `getconf _NPROCESSORS_ONLN`, which
+ignores it (8 here with `OMP_NUM_THREADS=1`). The flow gave the same figures on four, six and
+eight cores (page Trim engine hardening, runs 7, 8, 9 and 12), so the core count moves only its
+time.
