@@ -113,8 +113,8 @@ the last digit. Its figures per corner:
 |---|---|---|
 | setup slack | 58.40 ns | 71.25 ns |
 | hold slack | 0.102 ns | 0.085 ns |
-| power through a trim (power_mw) | 2.15 mW | |
-| power between trims (idle_power_mw) | 0.334 mW | |
+| power through a trim (power_mw at slow) | 2.15 mW | 3.24 mW |
+| power between trims (idle_power_mw at slow) | 0.334 mW | 0.499 mW |
 
 The die is 837 um square, and synthesis gives 1,695 registers and 92 clock gates. Through a
 trim the engine draws seven times the 0.3 mW that the budget gives it; between trims the
