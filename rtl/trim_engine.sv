@@ -61,8 +61,8 @@ module trim_engine #(parameter int LATENCY = 4) (
   // sub-cell store each register group has a clock gate of its own, opened only in the cycle
   // that writes it, and one shared write bus, so that a trim clocks one sub-cell a conversion
   // and not all 26 (power budget). The store's gates take the free-running clock: behind the
-  // run gate they cost 0.12 mW less between trims, but the route then ended with two nets over
-  // the fanout limit (notes, Trim engine: power).
+  // run gate they would draw 0.12 mW less between trims, but the route then ended with two
+  // nets over the fanout limit (notes, Trim engine: power).
   logic run_clk;
 
   // Codes and modes wait LATENCY conversions for their backend words
