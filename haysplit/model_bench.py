@@ -479,7 +479,8 @@ def write_parameters(path, parameters):
 
 # The block runs share nothing but the netlist, so they go side by side, this many at once, each
 # ngspice on one thread: the half's transient (about 3 minutes) beside the thresholds and the gain
-# sweep (1.5 minutes each) beside the short ones. The bench's CPU time stays that of one core.
+# sweep (1.5 minutes each) beside the short ones. The CPU time is that of the runs one after the
+# other; the wall time falls to that of the longest, about half.
 BLOCK_RUNS_AT_ONCE = 3
 
 

@@ -144,6 +144,10 @@ agreements; its runs took 5.9 to 6.9 minutes there, sharing the cores.
 | loop time constant | 2.66 ns | 3.02 ns | 2.28 ns |
 | minutes on one core | 5.2 | 5.5 | 4.6 |
 
+Since that run the bench starts its seven block runs three at a time, each ngspice on one thread.
+At tt alone it then took 3.1 minutes of wall time and 6.6 of CPU and printed the same figures
+(`signoff sim signoff/haysplit.toml model --corner tt`, 2026-12-21).
+
 The trim lengths at ss and ff exceed the stretch row's 1600 conversions. The three-sigma pattern
 moves the outer cells' ranges, and a cell restarts its sums when its split moves (notes, Trim
 engine notes). The OTA offset sigma from Pelgrom (1.62 mV) agrees with the rms of the five
