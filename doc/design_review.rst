@@ -263,3 +263,22 @@ checks, CI budget) and read once more against the specification and the project 
        three sigma of the OTA's offset referred to the stage input.
      - Own row ``threshold_budget`` at every corner. ``model.clipped_words`` counts the
        backend words that clip with the three-sigma pattern (0 at tt, ss and ff).
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DS1
+     - The Ports table gave the codes as valid 2 ns after sampling, but at ss, or near a
+       threshold, a comparator decides later.
+     - minor
+     - Read with the residues, 40 ns into amplify.
+     - ``full`` reads them so at every corner.

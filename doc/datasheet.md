@@ -41,7 +41,7 @@ The stage reaches 62 dB of SNDR after trim at every corner in the real-number mo
 | clk | in | conversion clock, high for sampling |
 | mode_a, mode_b | in | 0 plain, 1 shifted; registered at the start of each sampling phase |
 | resp_a, resn_a, resp_b, resn_b | out | residues, valid 40 ns into the amplify phase |
-| code_a0..code_a5, code_b0..code_b5 | out | thermometer codes, bit i high when the input is above threshold i+1, valid from 2 ns after sampling through the amplify phase |
+| code_a0..code_a5, code_b0..code_b5 | out | thermometer codes, bit i high when the input is above threshold i+1. They are read with the residues, 40 ns into the amplify phase, and held to its end. Near a threshold a comparator can decide more than 2 ns after sampling, most at the slow corner. |
 | mode_q_a, mode_q_b | out | the mode each code was converted in |
 
 | rst_n | in | trim engine reset, active low, asynchronous |
